@@ -1,14 +1,21 @@
 SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 CONFIG := signoff/gotfir.toml
 CELLS := ota int_cap strongarm tap_array comp_sum bias
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+VIN ?= 0.25
+PD ?= 0
 
-.PHONY: all netlist taps clean
+.PHONY: all netlist taps typ corners mc layout model datasheet check test signoff clean
 .DELETE_ON_ERROR:
 
 all: netlist
+
+# tap weights and resistor lengths
+taps cells/taps.tcl spice/taps.spice &: scripts/taps.py
+	$(PYTHON) scripts/taps.py --tcl cells/taps.tcl --spice spice/taps.spice
 
 # leaf schematics, typed out from their descriptions
 xschem/%.sch: cells/%.tcl scripts/mksch.tcl
@@ -23,7 +30,47 @@ build/xschem/%.spice: xschem/%.sch
 	    --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem $(CURDIR)/$< > $*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/$*.log)"; exit 1; }
 
-netlist: $(NETLISTS)
+# wake-up sequencer on the kit's cells
+build/sequencer.v: rtl/sequencer.sv scripts/synth.tcl
+	@mkdir -p build
+	TMPDIR=/tmp yosys -q -l build/synth.log -c scripts/synth.tcl
+
+build/sequencer.spice: build/sequencer.v scripts/spice_netlist.py
+	$(PYTHON) scripts/spice_netlist.py build/sequencer.v $@
+
+netlist: $(NETLISTS) build/sequencer.spice
+
+# designer runs
+typ: netlist
+	@[[ "$(VIN)" =~ ^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$$ ]] || { echo "make typ: VIN=$(VIN) is not a number"; exit 2; }
+	@awk 'BEGIN { exit !($(VIN) >= -1 && $(VIN) <= 1) }' || { echo "make typ: VIN=$(VIN) lies outside -1 to +1 of full scale"; exit 2; }
+	@[[ "$(PD)" == 0 || "$(PD)" == 1 ]] || { echo "make typ: PD=$(PD) must be 0 or 1"; exit 2; }
+	@if [[ "$(PD)" == 1 ]]; then \
+	    signoff sim $(CONFIG) powerdown --corner typical --at temp=27 | grep -E '^(powerdown|row|Not)'; \
+	else \
+	    signoff sim $(CONFIG) typical --corner typical --at vin_fs=$(VIN) | grep -E '^(typical|Not)' \
+	        | sed -E 's/.*(density=[^,]*).*(supply_ua=[^,]*).*/VIN=$(VIN): \1, \2/'; \
+	fi
+
+corners: netlist
+	signoff sim $(CONFIG) wakeup ota_loop cm_loop bias_start quantizer powerdown tap_weights
+
+mc: netlist
+	signoff sim $(CONFIG) psrr
+
+layout model datasheet:
+	@echo "make $@: not built yet; signoff/pending lists it"; exit 2
+
+# the test command
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    signoff run $$config || status=1; \
+	done; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+check: netlist test signoff
 
 clean:
 	rm -rf build

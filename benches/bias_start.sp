@@ -1,0 +1,48 @@
+bias reference start-up after power-down release and after a supply ramp
+
+.options method=gear reltol=1e-4
+
+* release: en rises at 200 ns, supply steady
+vdd1 vdd1 0 {vdd}
+vlogic vlogic 0 {vdd}
+ven en_src 0 pwl(0 0 200n 0 200.2n {vdd})
+xbuf en1 en_src vlogic 0 sg13g2_buf_1
+xinv en1_b en1 vlogic 0 sg13g2_inv_1
+xdut1 en1 en1_b ib1 vdd1 0 bias
+vsense1 load1 ib1 0
+xload1 load1 load1 vdd1 vdd1 sg13_lv_pmos w=4u l=1u ng=1 m=1
+
+* ramp: supply rises from 0 in 1 us, en tied to it
+vdd2 vdd2 0 pwl(0 0 1u {vdd})
+xdut2 vdd2 0 ib2 vdd2 0 bias
+vsense2 load2 ib2 0
+xload2 load2 load2 vdd2 vdd2 sg13_lv_pmos w=4u l=1u ng=1 m=1
+
+* uic starts every node at 0 V; the release run then reaches power-down
+* through its own switches before en rises, and the ramp run starts unpowered
+.control
+save v(en1) v(vdd1) i(vsense1) i(vsense2) i(vdd1) i(vdd2)
+tran 1n 4u uic
+
+meas tran ibias1 avg i(vsense1) from=3.5u to=4u
+meas tran ibias2 avg i(vsense2) from=3.5u to=4u
+meas tran supply1 avg i(vdd1) from=3.5u to=4u
+meas tran off1 avg i(vdd1) from=100n to=195n
+
+let half = v(vdd1) / 2
+meas tran release when v(en1)=half rise=1
+let error1 = abs(i(vsense1) / ibias1 - 1)
+let error2 = abs(i(vsense2) / ibias2 - 1)
+meas tran settle1 when error1=0.05 cross=last
+meas tran settle2 when error2=0.05 cross=last
+
+let start_us = max(settle1 - release, settle2 - 1u) * 1e6
+let ibias_ua = ibias1 * 1e6
+let ibias_ramp_ua = ibias2 * 1e6
+let supply_ua = -supply1 * 1e6
+let off_ua = -off1 * 1e6
+let start_release_us = (settle1 - release) * 1e6
+let start_ramp_us = (settle2 - 1u) * 1e6
+print start_us start_release_us start_ramp_us ibias_ua ibias_ramp_ua supply_ua off_ua
+.endc
+.end

@@ -1,0 +1,68 @@
+gotfir ota differential loop gain in the closed integrator
+.options method=gear reltol=1e-4
+
+* supplies, the ota on its own source for its current
+vdd vdd 0 {vdd}
+vsupply vddota 0 {vdd}
+vrefsrc vref 0 {vref}
+vcmsrc cm 0 {vcm}
+ibias ibias 0 5u
+
+* input at vcm from 50 ohm
+rinp cm inp 50
+rinn cm inn 50
+
+* taps half at vref and half at vss on both sides, so vgp and vgn sit at vcm
+xtaps inp inn vgp vgn
++ vdd 0 vdd 0 vdd 0 vdd 0
++ vdd 0 vdd 0 vdd 0 vdd 0
++ vref 0 tap_array
+
+* ota inputs cut from the virtual grounds for double injection
+vinjp otainp vgn dc 0 ac 0
+vinjn otainn vgp dc 0 ac 0
+iinjp 0 vgn dc 0 ac 0
+iinjn 0 vgp dc 0 ac 0
+
+xota otainp otainn outp outn cm ibias vdd 0 vddota 0 ota
+xcap vgp vgn outp outn 0 vdd vdd 0 int_cap
+
+* summing network and comparator, compensation taps balanced
+xsum outp outn inp inn sa sb
++ vdd 0 vdd 0 vdd 0 vdd 0
++ vdd 0 vdd 0 vdd 0 vdd 0
++ vref 0 comp_sum
+xcomp 0 sa sb latchp latchn vdd 0 strongarm
+
+.control
+save v(vgp) v(vgn) v(otainp) v(otainn) i(vinjp) i(vinjn) i(vsupply)
+op
+let ota_current_ua = -i(vsupply) * 1e6
+let tail_headroom_v = @n.xota.xm0.nsg13_lv_pmos[vds] - @n.xota.xm0.nsg13_lv_pmos[vdss]
+print ota_current_ua tail_headroom_v
+
+* voltage injection
+alter vinjp acmag = 0.5
+alter vinjn acmag = 0.5
+alter vinjn acphase = 180
+ac dec 50 1k 1g
+let tv = -(v(vgn) - v(vgp)) / (v(otainp) - v(otainn))
+
+* current injection
+alter vinjp acmag = 0
+alter vinjn acmag = 0
+alter iinjp acmag = 0.5
+alter iinjn acmag = 0.5
+alter iinjn acphase = 180
+ac dec 50 1k 1g
+let forward = i(vinjn) - i(vinjp)
+let ti = (1 - forward) / forward
+let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac ugb when loop_db = 0 fall = last
+meas ac crossing_deg find loop_deg at = ugb
+let ugb_mhz = ugb / 1e6
+let pm_deg = 180 + crossing_deg
+print ugb_mhz pm_deg
+.endc
