@@ -10,6 +10,7 @@ PD ?= 0
 
 .PHONY: all netlist taps typ corners mc layout model datasheet check test signoff clean
 .DELETE_ON_ERROR:
+.PRECIOUS: xschem/%.sch
 
 all: netlist
 
@@ -35,8 +36,8 @@ build/sequencer.v: rtl/sequencer.sv scripts/synth.tcl
 	@mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/synth.log -c scripts/synth.tcl
 
-build/sequencer.spice: build/sequencer.v scripts/spice_netlist.py
-	$(PYTHON) scripts/spice_netlist.py build/sequencer.v $@
+build/sequencer.spice: build/sequencer.v scripts/spice_netlist.tcl
+	tclsh scripts/spice_netlist.tcl build/sequencer.v $@
 
 netlist: $(NETLISTS) build/sequencer.spice
 

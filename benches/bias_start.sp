@@ -18,16 +18,21 @@ xdut2 vdd2 0 ib2 vdd2 0 bias
 vsense2 load2 ib2 0
 xload2 load2 load2 vdd2 vdd2 sg13_lv_pmos w=4u l=1u ng=1 m=1
 
-* uic starts every node at 0 V; the release run then reaches power-down
-* through its own switches before en rises, and the ramp run starts unpowered
+* power-down leakage of the cell and its load, from the operating point at t = 0
+* where en is low and the ramp supply is at 0 V
 .control
 save v(en1) v(vdd1) i(vsense1) i(vsense2) i(vdd1) i(vdd2)
+op
+let off_ua = -i(vdd1) * 1e6
+print off_ua
+
+* uic starts every node at 0 V, so the release run reaches power-down through
+* its own switches before en rises and the ramp run starts unpowered
 tran 1n 4u uic
 
 meas tran ibias1 avg i(vsense1) from=3.5u to=4u
 meas tran ibias2 avg i(vsense2) from=3.5u to=4u
 meas tran supply1 avg i(vdd1) from=3.5u to=4u
-meas tran off1 avg i(vdd1) from=100n to=195n
 
 let half = v(vdd1) / 2
 meas tran release when v(en1)=half rise=1
@@ -36,13 +41,13 @@ let error2 = abs(i(vsense2) / ibias2 - 1)
 meas tran settle1 when error1=0.05 cross=last
 meas tran settle2 when error2=0.05 cross=last
 
-let start_us = max(settle1 - release, settle2 - 1u) * 1e6
+* a current that settles before the ramp ends counts as zero
+let start_release_us = max(settle1 - release, 0) * 1e6
+let start_ramp_us = max(settle2 - 1u, 0) * 1e6
+let start_us = max(start_release_us, start_ramp_us)
 let ibias_ua = ibias1 * 1e6
 let ibias_ramp_ua = ibias2 * 1e6
 let supply_ua = -supply1 * 1e6
-let off_ua = -off1 * 1e6
-let start_release_us = (settle1 - release) * 1e6
-let start_ramp_us = (settle2 - 1u) * 1e6
-print start_us start_release_us start_ramp_us ibias_ua ibias_ramp_ua supply_ua off_ua
+print start_us start_release_us start_ramp_us ibias_ua ibias_ramp_ua supply_ua
 .endc
 .end
