@@ -6,6 +6,8 @@ vdd vdd 0 {vdd}
 vsupply vddota 0 {vdd}
 vrefsrc vref 0 {vref}
 vcmsrc cm 0 {vcm}
+
+* the bias block's sink
 ibias ibias 0 5u
 
 * input at vcm from 50 ohm
@@ -18,7 +20,7 @@ xtaps inp inn vgp vgn
 + vdd 0 vdd 0 vdd 0 vdd 0
 + vref 0 tap_array
 
-* ota inputs cut from the virtual grounds for double injection
+* ota inputs cut from the virtual grounds, voltage and current injection
 vinjp otainp vgn dc 0 ac 0
 vinjn otainn vgp dc 0 ac 0
 iinjp 0 vgn dc 0 ac 0
@@ -35,7 +37,7 @@ xsum outp outn inp inn sa sb
 xcomp 0 sa sb latchp latchn vdd 0 strongarm
 
 .control
-save v(vgp) v(vgn) v(otainp) v(otainn) i(vinjp) i(vinjn) i(vsupply)
+save v(vgp) v(vgn) v(otainp) v(otainn) v(outp) v(outn) i(vinjp) i(vinjn) i(vsupply)
 op
 let ota_current_ua = -i(vsupply) * 1e6
 let tail_headroom_v = @n.xota.xm0.nsg13_lv_pmos[vds] - @n.xota.xm0.nsg13_lv_pmos[vdss]
@@ -47,6 +49,8 @@ alter vinjn acmag = 0.5
 alter vinjn acphase = 180
 ac dec 50 1k 1g
 let tv = -(v(vgn) - v(vgp)) / (v(otainp) - v(otainn))
+let open_db = db((v(outp) - v(outn)) / (v(otainp) - v(otainn)))
+meas ac gain_db find open_db at = 1k
 
 * current injection
 alter vinjp acmag = 0
@@ -60,6 +64,7 @@ let ti = (1 - forward) / forward
 let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
+let loop_deg = loop_deg - 360 * floor((loop_deg[0] + 180) / 360)
 meas ac ugb when loop_db = 0 fall = last
 meas ac crossing_deg find loop_deg at = ugb
 let ugb_mhz = ugb / 1e6
