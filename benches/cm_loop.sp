@@ -6,8 +6,8 @@ vdd vdd 0 {vdd}
 vrefsrc vref 0 {vref}
 vcmsrc cm 0 {vcm}
 
-* the bias block's sink
-ibias ibias 0 5u
+* the bias block itself, so that its spread over corners reaches the ota
+xbias vdd 0 ibias vdd 0 bias
 
 * the ota's own common-mode reference, where the test signal enters
 vcmota cmota 0 dc {vcm} ac 1

@@ -1,6 +1,6 @@
 * whole modulator from power-down release, shared by the wakeup and typical benches
 .include ../spice/gotfir.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 .param period=100n edge=0.2n release=205n
 .param vin_p={vcm + vin_fs * vref / 2} vin_n={vcm - vin_fs * vref / 2}
 .csparam vin_fs={vin_fs}
@@ -11,11 +11,13 @@ vref vref 0 {vref}
 vcm vcm_s 0 {vcm}
 rcm vcm_s vcm 50
 
-* input from a 50 ohm source
+* input from a 50 ohm source, with 1 pF of pad and wiring at each pin
 vinp inp_s 0 {vin_p}
 rinp inp_s inp 50
+cinp inp 0 1p
 vinn inn_s 0 {vin_n}
 rinn inn_s inn 50
+cinn inn 0 1p
 
 * clock and power-down pins, driven through 100 ohm with 200 ps edges
 vclk clk_s 0 pulse(0 {vdd} 0 {edge} {edge} {period / 2 - edge} {period})
@@ -30,7 +32,7 @@ xload_dout dout_load dout vdd 0 sg13g2_buf_1
 xload_valid valid_load valid vdd 0 sg13g2_buf_1
 
 * release, then 5 us of the wake-up limit, 256 cycles and a margin
-.tran 0.5n 31.2u 0 2n
+.tran 0.5n 31.2u 0 10n
 
 .save v(clk) v(pd) v(dout) v(valid) v(xdut.outp) v(xdut.outn) i(vdd) i(vref)
 .control

@@ -7,8 +7,8 @@ vsupply vddota 0 {vdd}
 vrefsrc vref 0 {vref}
 vcmsrc cm 0 {vcm}
 
-* the bias block's sink
-ibias ibias 0 5u
+* the bias block itself, so that its spread over corners reaches the ota
+xbias vdd 0 ibias vdd 0 bias
 
 * input at vcm from 50 ohm
 rinp cm inp 50

@@ -51,7 +51,7 @@ def circuit(header, netlist, vcm, nodesets=()):
 vdd vdd 0 dc {{vdd}} ac 0
 vrefsrc vref 0 {{vref}}
 vcmsrc cm 0 {{vcm}}
-ibias ibias 0 5u
+xbias vdd 0 ibias vdd 0 bias
 
 * differential input around vcm from 50 ohm each side
 vinp inpsrc 0 dc {vcm} ac 0

@@ -1,0 +1,138 @@
+Design notes
+============
+
+Each design failure met while building the modulator, with its cause and fix, and each attempt
+at a limit that was missed. Figures name the run that made them and come from the schematic
+unless said otherwise.
+
+Bias reference
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first cut drew 22.6 uA at typical, against a budget of 15 uA.
+     - The core ran in moderate to strong inversion.
+     - M1 and M2 were widened and the degeneration resistor R1 lengthened.
+   * - Power-down leakage was 0.2 uA at fast_hot.
+     - M2 leaked from pg through R1, and the output mirror leaked into the load.
+     - Foot switches on en under the diode, R1 and the output, which brought it to 18 nA.
+   * - The start-up path never turned off.
+     - MS2 was too weak against the pull-up at ng = 0.27 V, so MS3 kept injecting.
+     - MS2 became two M1 units and MS1 20 um long. The su node now rests at 6 mV.
+   * - The reference moved 15% over 1.08 to 1.32 V at slow_cold.
+     - The drain of M2 followed vdd (drain-induced barrier lowering).
+     - A level-shift diode and cascodes on M2 and on the output mirror, which brought it to about 4%.
+   * - Start-up had a slow tail.
+     - 1.7 pF of cascode gates on nx.
+     - Cascodes of 2u/1u units.
+
+Sequencer
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Yosys reported undriven nets in ``check -assert``.
+     - The Liberty cells were not loaded.
+     - ``read_liberty -lib`` before the check.
+   * - dfflibmap placed eleven inverters on pd.
+     - One inverter for each reset pin.
+     - ``opt_merge`` after mapping, which leaves one.
+   * - The SPICE converter lost the Q_N pin.
+     - A greedy regular expression ran across module boundaries.
+     - Each module is parsed on its own.
+
+Integrator
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Loaded gain was 54 dB at typical and 51 dB at fast_hot (ota_loop).
+     - The second-stage NMOS had 16 kOhm of output resistance against the 31 kOhm summing
+       load (23 kOhm with bcs resistors).
+     - An NMOS cascode with its own diode bias, a 1 um input pair, 4 um loads and an 80 uA
+       second stage.
+   * - The second stage sat in triode.
+     - The cascode bias diode was too wide and gave 0.36 V.
+     - A 0.5/1 um diode.
+   * - fast_hot, not slow_cold, was the worst bandwidth corner.
+     - The weak-inversion gm of the input pair falls with temperature.
+     - Miller capacitors of 1.15 pF and a nulling resistor of about 1.6 kOhm, trading phase
+       margin against gain margin (11 dB or more).
+   * - The common-mode loop had 37 degrees of margin.
+     - The common-mode feedback drove every first-stage load, whose gates are large.
+     - The load is split into two fixed units and one unit driven by the feedback.
+   * - cm_loop read 6.4 degrees high.
+     - The loop is broken at the vcm pin, and the pair's gate capacitance couples vcm into the
+       sense node.
+     - Half the pair width and 300 fF sense capacitors. The bench still reads 2 to 3.5 degrees
+       high against a break at the pair's gate (73.3, 73.0 and 71.4 degrees at typical,
+       slow_cold and fast_hot), which its comment states.
+   * - The integrator latched in reset at slow_cold, outputs at 1.03 V.
+     - In reset the inputs follow the outputs, and the tail starves once the input common mode
+       passes about 0.5 V.
+     - A guard referenced to vcm pulls the first stage up when the reference side of the
+       common-mode pair carries 3/4 of its current. Wake-up recovers at all three corners.
+   * - The guard leaked 25 nA in power-down.
+     - Its long-channel mirror had no switch.
+     - A series switch driven by en.
+   * - The OTA benches drew their bias from an ideal 5 uA sink.
+     - The bias cell gives 3.4 uA at slow_cold and 6.7 uA at fast_hot, which the OTA mirrors.
+     - ota_loop, cm_loop and psrr carry the bias cell itself. The unity-gain bandwidth at
+       slow_cold fell from 45.5 to 31.6 MHz (ota_loop, schematic), against 30 MHz.
+   * - psrr took about 10 s per run.
+     - Each operating point started from zero and went through gmin stepping.
+     - A first run solves the operating point at the expected centre, and its node voltages
+       seed the search in a second run.
+
+Quantizer
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The quantizer bench took over 12 minutes of CPU.
+     - A transient step of 10 ps also capped the largest step.
+     - A step of 1 ns.
+   * - The operating point left the NOR latch metastable, 24 uA through both gates.
+     - Both StrongARM outputs rest low, so the latch has no defined state before the first
+       decision.
+     - The first cycle is not counted, and current is averaged from 1 us.
+
+Whole modulator
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The wake-up run at typical did not finish within its 25 minute time-out.
+     - reltol of 1e-4 and a largest step of 2 ns gave about 42 ms of CPU for each time point
+       over about 1000 transistors, most of them standard cells.
+     - reltol of 1e-3 and a largest step of 10 ns.
+   * - Both whole-modulator runs stopped with 'timestep too small' at the node inp (10.6 us
+       into the wake-up run, 23.4 us into the typical run).
+     - The input pins had no capacitance of their own, only the 50 ohm source and the
+       resistor bodies.
+     - 1 pF of pad and wiring at each input pin in the bench.
