@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 VIN ?= 0.25
 PD ?= 0
 
-.PHONY: all netlist taps typ corners mc layout model datasheet check test signoff clean
+.PHONY: all netlist taps typ typ-arguments corners mc layout model datasheet check test signoff clean
 .DELETE_ON_ERROR:
 .PRECIOUS: xschem/%.sch
 
@@ -42,10 +42,12 @@ build/sequencer.spice: build/sequencer.v scripts/spice_netlist.tcl
 netlist: $(NETLISTS) build/sequencer.spice
 
 # designer runs
-typ: netlist
+typ-arguments:
 	@[[ "$(VIN)" =~ ^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$$ ]] || { echo "make typ: VIN=$(VIN) is not a number"; exit 2; }
 	@awk 'BEGIN { exit !($(VIN) >= -1 && $(VIN) <= 1) }' || { echo "make typ: VIN=$(VIN) lies outside -1 to +1 of full scale"; exit 2; }
 	@[[ "$(PD)" == 0 || "$(PD)" == 1 ]] || { echo "make typ: PD=$(PD) must be 0 or 1"; exit 2; }
+
+typ: typ-arguments netlist
 	@if [[ "$(PD)" == 1 ]]; then \
 	    signoff sim $(CONFIG) powerdown --corner typical --at temp=27 | grep -E '^(powerdown|row|Not)'; \
 	else \

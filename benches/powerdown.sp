@@ -26,8 +26,8 @@ xload_valid valid_load valid vdd 0 sg13g2_buf_1
 
 * a second clock path and sequencer on a supply of their own, to show the logic's share
 vdd_logic vdd_logic 0 {vdd}
-xclocking_logic clk pd run_logic clk_int_logic gclk_logic chain_logic vdd_logic 0 clocking
-xsequencer_logic clk_int_logic pd bias_en_logic int_rst_logic run_logic valid_logic vdd_logic 0 sequencer
+xclocking_logic clk pd run_logic seq_clk_logic gclk_logic chain_logic vdd_logic 0 clocking
+xsequencer_logic seq_clk_logic pd bias_en_logic int_rst_logic run_logic valid_logic vdd_logic 0 sequencer
 
 .save i(vdd) i(vref) i(vinp) i(vinn) i(vdd_logic)
 .tran 0.5n 2.5u 0 2n

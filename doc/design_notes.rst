@@ -136,3 +136,16 @@ Whole modulator
      - The input pins had no capacitance of their own, only the 50 ohm source and the
        resistor bodies.
      - 1 pF of pad and wiring at each input pin in the bench.
+   * - The sequencer alone left VALID for OFF and started again (valid never rose at typical
+       in a run of the clock path and sequencer, and rose 5.3 us after release in the wake-up
+       run at fast_hot, against 5 us).
+     - The sg13g2_nor2_1 that stops the clock drove the twelve clock pins of the sequencer
+       alone, and its slow edge let data race through from one register to the next.
+     - An sg13g2_buf_4 between the clock stop and the sequencer. valid now rises 3.90 us after
+       release at typical, slow_cold and fast_hot in that run.
+   * - The typical run at -0.25 FS stopped with 'timestep too small' at the node vcm after
+       about 22 us with every option tried (reltol 1e-3 with itl4 = 100, and with rshunt and
+       gmin as well), and reltol 1e-4 ran past its time-out.
+     - Not yet known when written. The sequencer restarts above switched the bias and the
+       integrator mid-run, and were found in the same hour.
+     - Run again after the clock buffer.

@@ -6,8 +6,8 @@
 .include ../build/sequencer.spice
 
 .subckt gotfir inp inn clk pd dout valid vref vcm vdd vss
-xclocking clk pd run clk_int gclk chain_clk vdd vss clocking
-xsequencer clk_int pd bias_en int_rst run valid vdd vss sequencer
+xclocking clk pd run seq_clk gclk chain_clk vdd vss clocking
+xsequencer seq_clk pd bias_en int_rst run valid vdd vss sequencer
 xbias_b bias_en_b bias_en vdd vss sg13g2_inv_1
 xrst_b int_rst_b int_rst vdd vss sg13g2_inv_1
 
