@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -46,6 +47,8 @@ def test_last_value_counts():
     made_up_log(residual="0.05"),
     made_up_log(extra="Error: no such vector v(outp)\n"),
     made_up_log(extra="doAnalyses: TRAN:  Timestep too small\n"),
+    made_up_log(extra="Note: Transient op started\n"),
+    made_up_log(extra="outp = (  4.0100000000e-01\t-nan\t)\n"),
     made_up_log()[:120],
 ])
 def test_missing_or_garbled_log_fails(log):
@@ -77,3 +80,101 @@ def test_failing_ngspice_exits_nonzero(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stopped:
         psrr.main()
     assert stopped.value.code not in (0, None)
+
+
+def printed(vectors):
+    # ngspice's print line puts three values on a line
+    text = "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\nNo. of Data Rows : 4\n"
+    for name, values in vectors.items():
+        words = [f"{value:.10e}" for value in values]
+        lines = ["\t".join(words[start:start + 3]) for start in range(0, len(words), 3)]
+        text += f"{name} = (  " + "\n\t".join(lines) + "\t)\n"
+    return text
+
+
+def test_print_line_listing_reads_across_lines():
+    log = printed({"v-sweep": [0, 2.5e-4, 5e-4, 7.5e-4], "outp": [0.8, 0.79, -0.2, -0.78]}) + "residual_v = 1.5e-06\n"
+    found = psrr.vectors(log)
+    assert found["v-sweep"] == pytest.approx([0, 2.5e-4, 5e-4, 7.5e-4])
+    assert found["outp"] == pytest.approx([0.8, 0.79, -0.2, -0.78])
+    assert found["residual_v"] == [1.5e-06]
+    assert "Doing" not in found
+
+
+def test_nodesets_take_the_last_point_without_the_sweep():
+    log = printed({"temp-sweep": [27, -40], "outp": [0.4, 0.41], "vinp#branch": [1e-5, 2e-5]})
+    assert psrr.nodesets(log) == [("outp", pytest.approx(0.41))]
+
+
+def test_points_end_before_a_value_that_is_not_a_number():
+    log = printed({"v-sweep": [0, 1e-3, 2e-3], "outp": [0.8, 0.6, 0.5], "outn": [0.1, 0.2, 0.3]})
+    log = log.replace("5.0000000000e-01", "nan")
+    found = psrr.points(log, ["outp", "outn"], "v-sweep")
+    assert [offset for offset, _, _ in found] == pytest.approx([0, 1e-3])
+    assert [output for _, output, _ in found] == pytest.approx([0.7, 0.4])
+    assert psrr.points(log, ["outp", "sa"], "v-sweep") == []
+
+
+def test_no_deck_falls_back_to_a_transient_operating_point():
+    start = (0.0, 0.8, {"outp": 0.8, "outn": 0.0})
+    decks = [psrr.first_guess("header.spice", "cells.spice", 0.4, 0.8, -40),
+             psrr.sweep("header.spice", "cells.spice", 0.4, 0.8, start, 2e-3, 2.5e-4),
+             psrr.measure("header.spice", "cells.spice", 0.4, 0.8, 1e-3, start[2])]
+    for deck in decks:
+        assert re.search(r"^optran 1 [01] [01] 0 ", deck, re.M)
+    assert "dc temp 27 -40 -6.7\n" in decks[0]
+    assert ".nodeset v(outp)=0.8\n" in decks[1]
+
+
+def sigmoid(offset):
+    return -0.8 * math.tanh((offset - 2.1e-3) / 1e-4)
+
+
+def fake_sweeps(monkeypatch, stall=None):
+    """Sweeps of a made-up output that crosses zero at 2.1 mV; a step over 0.1 mV stalls at offset stall."""
+    calls = []
+
+    def run(folder, name, deck, strict=True):
+        first, stop, step = deck
+        calls.append(deck)
+        offsets = [first + step * index for index in range(round((stop - first) / step) + 1)]
+        failed = stall is not None and abs(step) > 1e-4 and offsets[-1] >= stall
+        if failed:
+            offsets = [offset for offset in offsets if offset < stall]
+        outputs = [sigmoid(offset) for offset in offsets]
+        log = printed({"v-sweep": offsets, "outp": [0.4 + output / 2 for output in outputs],
+                       "outn": [0.4 - output / 2 for output in outputs]})
+        return log, failed
+
+    monkeypatch.setattr(psrr, "run", run)
+    return calls
+
+
+def start_point():
+    return (0.0, sigmoid(0), {"outp": 0.4 + sigmoid(0) / 2, "outn": 0.4 - sigmoid(0) / 2})
+
+
+def test_sweep_finds_the_sign_change(monkeypatch):
+    calls = fake_sweeps(monkeypatch)
+    before, after = psrr.track(None, lambda start, stop, step: (start[0], stop, step), "bracket",
+                               start_point(), 25e-3, 2.5e-4, 24)
+    assert before[0] == pytest.approx(2.0e-3) and after[0] == pytest.approx(2.25e-3)
+    assert before[1] > 0 > after[1]
+    assert len(calls) == 1
+
+
+def test_stalled_sweep_resumes_from_its_last_point_with_a_quarter_step(monkeypatch):
+    calls = fake_sweeps(monkeypatch, stall=2.05e-3)
+    before, after = psrr.track(None, lambda start, stop, step: (start[0], stop, step), "bracket",
+                               start_point(), 25e-3, 2.5e-4, 24)
+    assert calls[1][0] == pytest.approx(2.0e-3)
+    assert calls[1][2] == pytest.approx(2.5e-4 / 4)
+    assert before[0] < 2.1e-3 < after[0]
+    assert after[0] - before[0] == pytest.approx(2.5e-4 / 4)
+
+
+def test_output_that_keeps_its_sign_fails(monkeypatch):
+    fake_sweeps(monkeypatch)
+    with pytest.raises(ValueError):
+        psrr.track(None, lambda start, stop, step: (start[0], stop, step), "bracket",
+                   start_point(), 1.5e-3, 2.5e-4, 24)
