@@ -98,6 +98,18 @@ Integrator
      - Each operating point started from zero and went through gmin stepping.
      - A first run solves the operating point at the expected centre, and its node voltages
        seed the search in a second run.
+   * - psrr gave no figure in 3 to 5 of 50 samples at slow_cold, and one of 4 with the DAC
+       at all zeros.
+     - A cold operating point fails in about 8 of 50 samples there (singular matrix at the rppd
+       internal nodes), and ngspice silently falls back to a transient operating point. For the
+       held integrator, which has no DC feedback, that end point is still ramping, so the
+       search saw a false zero and bisected away from the true centre. Some passing samples
+       carried such points too (slow_cold sample 22 read 81.71 dB at a false centre against
+       82.64 dB at the true one).
+     - Every deck turns the transient fallback off (optran with a zero step), the first point is
+       solved at 27 C and carried to the corner by a dc temperature sweep, and the centre is
+       found by a continuation in the input, each run seeded with the last solved point. 50 of
+       50 samples give a figure at every corner, and a point that can't be solved fails loudly.
 
 Quantizer
 ---------
