@@ -156,8 +156,37 @@ Whole modulator
      - An sg13g2_buf_4 between the clock stop and the sequencer. valid now rises 3.90 us after
        release at typical, slow_cold and fast_hot in that run.
    * - The typical run at -0.25 FS stopped with 'timestep too small' at the node vcm after
-       about 22 us with every option tried (reltol 1e-3 with itl4 = 100, and with rshunt and
-       gmin as well), and reltol 1e-4 ran past its time-out.
-     - Not yet known when written. The sequencer restarts above switched the bias and the
-       integrator mid-run, and were found in the same hour.
-     - Run again after the clock buffer.
+       about 22 us, with reltol 1e-3 and itl4 = 100, and with rshunt and gmin as well.
+     - The sequencer restarts above, which switched the bias and the integrator mid-run.
+     - The clock buffer. The typical run then passed at reltol 1e-3 (0.098% FS), as did the
+       wake-up run at typical (0.17% FS, valid 3.90 us).
+
+Whole-modulator runs at slow_cold and fast_hot
+----------------------------------------------
+
+The wake and recovered rows have no figure at slow_cold and fast_hot yet, because the
+whole-modulator transient does not complete there. Each attempt, all on the wake-up bench with
+the clock buffer in place:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Attempt
+     - Result
+   * - gear, reltol 1e-3, largest step 10 ns
+     - 'timestep too small' on a rising clock edge, 3.1 us into the run at slow_cold (during
+       FILL) and 11.6 us at fast_hot. Typical completes in 19 minutes of CPU.
+   * - gear, reltol 1e-3 with itl4 = 100, and with rshunt = 1e12 and gmin = 1e-11 as well
+       (typical bench, before the clock buffer)
+     - 'timestep too small' at the same kind of edge, 21.6 and 22.3 us into the run.
+   * - gear, reltol 1e-4, largest step 10 ns
+     - slow_cold and fast_hot passed the points where the runs above stopped, but neither had
+       finished after 41 minutes of CPU, past the time-out of the bench, and both were ended.
+
+The runs spend about 6 ms of CPU on each Newton iteration (30 ms of the 37 ms of an analysis
+point are device evaluation) over about 960 transistors, two thirds of them in standard cells,
+at about five iterations a point. The CPU budget of the plan (20 minutes for the wake-up run)
+is met only at typical and reltol 1e-3. Next to try: find the device that fails to converge on
+the edge (a run to just before it with every node saved), and the largest step at the clock
+edges.

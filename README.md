@@ -25,7 +25,37 @@ and a wake-up sequencer raises `valid` once the loop has settled.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet), from `signoff sim` runs of the
+named bench on 2026-12-23 at the corners of the specification: typical (tt, 1.2 V, 27 C),
+slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). The
+CI run of `signoff run` repeats them and writes its table to build/signoff/gotfir/spec/table.md.
+
+| Row of the specification | Limit | Worst figure | Where | Bench |
+|---|---|---|---|---|
+| SNDR at -6 dBFS, 2 ns rms jitter (model) | 56 dB or more | not built | | model |
+| data-valid after power-down release, +0.5 FS | 5 us or less | 3.90 us | typical | wakeup |
+| recovered input, 256 cycles after valid, +0.5 FS | 1% FS or less | 0.17% FS | typical | wakeup |
+| recovered input at -0.25 FS | 1% FS or less | 0.10% FS | typical | typical |
+| model against transistors | 1% FS or less | not built | | wakeup |
+| active power, all supplies and vref | 1.6 mW or less | 0.32 mW | typical | wakeup |
+| OTA phase margin in the integrator | 60 degrees or more | 68.7 degrees | fast_hot | ota_loop |
+| OTA unity-gain bandwidth in the integrator | 30 MHz or more | 31.6 MHz | slow_cold | ota_loop |
+| common-mode loop phase margin | 60 degrees or more | 73.4 degrees | fast_hot | cm_loop |
+| supply rejection at 10 kHz, worst of 50 samples | 50 dB or more | 65.3 dB | slow_cold | psrr |
+| bias start-up to within 5% | 1.5 us or less | 0.11 us | fast_hot | bias_start |
+| power-down current at 85 C | 2 uA or less | 0.87 uA | fast_hot | powerdown |
+| decisions lost by the quantizer and chain (own row) | 0 | 0 | every corner | quantizer |
+| worst tap weight error (own row) | 0.5% or less | 0.042% | slow_cold | tap_weights |
+| tap weight sum error (own row) | 0.2% or less | 0.042% | slow_cold | tap_weights |
+
+WAKEUP_CORNERS
+
+In power-down each input draws 16.4 uA at typical and 20.1 uA at fast_hot from its source,
+through the parked taps and the feedforward resistors (powerdown bench, 85 C). That current is
+not a supply current. The supply current in operation is 245 uA from vdd and 37 uA from vref at
+typical and +0.5 FS (wakeup).
+
+Rows that are not met or not built are listed in signoff/pending, which CI prints.
 
 ## Set-up
 
