@@ -65,8 +65,9 @@ layout model datasheet:
 	@echo "make $@: not built yet; signoff/pending lists it"; exit 2
 
 # the test command
-test:
+test: build/sequencer.v
 	$(PYTHON) -m pytest -q tests
+	tclsh tests/sequencer/run.tcl
 
 signoff: netlist
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

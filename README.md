@@ -25,10 +25,10 @@ and a wake-up sequencer raises `valid` once the loop has settled.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from `signoff sim` runs of the
-named bench on 2026-12-23 at the corners of the specification: typical (tt, 1.2 V, 27 C),
-slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). The
-CI run of `signoff run` repeats them and writes its table to build/signoff/gotfir/spec/table.md.
+Every figure below is from the schematic (no block is drawn yet), from the `signoff run` of the
+CI run of commit 0bdaaab, at the corners of the specification: typical (tt, 1.2 V, 27 C),
+slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives).
+signoff writes the same table to build/signoff/gotfir/spec/table.md.
 
 | Row of the specification | Limit | Worst figure | Where | Bench |
 |---|---|---|---|---|
@@ -48,7 +48,9 @@ CI run of `signoff run` repeats them and writes its table to build/signoff/gotfi
 | worst tap weight error (own row) | 0.5% or less | 0.042% | slow_cold | tap_weights |
 | tap weight sum error (own row) | 0.2% or less | 0.042% | slow_cold | tap_weights |
 
-WAKEUP_CORNERS
+The wake-up run does not complete at slow_cold and fast_hot yet: ngspice stops with 'timestep
+too small' on a clock edge there, so the wake and recovered rows have figures at typical only
+and stand in signoff/pending. The design notes record each attempt.
 
 In power-down each input draws 16.4 uA at typical and 20.1 uA at fast_hot from its source,
 through the parked taps and the feedforward resistors (powerdown bench, 85 C). That current is
@@ -102,4 +104,22 @@ command that writes its own decks.
 
 ## CPU time
 
-CPU_TABLE
+Measured in the CI run of commit 0bdaaab (`bash .ci/run` on a fresh clone, 8 cores), as the wall
+time of each single-threaded ngspice run or command from its start to its last file, which
+bounds its CPU time. `make check` took 1112 s in all.
+
+| Bench | Runs | Minutes in all | Longest run, minutes |
+|---|---|---|---|
+| wakeup | 3 | 32.2 | 18.0 |
+| typical | 1 | 18.4 | 18.4 |
+| psrr | 150 | 8.7 | 0.1 |
+| powerdown | 3 | 5.4 | 1.9 |
+| quantizer | 3 | 3.4 | 1.2 |
+| bias_start | 3 | 0.1 | 0.1 |
+| ota_loop | 3 | 0.1 | 0.0 |
+| cm_loop | 3 | 0.1 | 0.0 |
+| tap_weights | 3 | 0.0 | 0.0 |
+
+The longest bench is typical, 18.4 minutes for its single run at typical, just ahead of the
+wake-up run at typical (18.0 minutes). The two wake-up runs at slow_cold and fast_hot stop early
+(see Results). The planted fault reran ota_phase_margin in 2 s.
