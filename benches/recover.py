@@ -19,7 +19,7 @@ PERIOD = 100e-9
 
 def crossings(time, values, level, rising):
     above = values > level
-    found = np.flatnonzero(above[1:] != above[:-1]) if rising is None else np.flatnonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])
+    found = np.flatnonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])
     fraction = (level - values[found]) / (values[found + 1] - values[found])
     return time[found] + fraction * (time[found + 1] - time[found])
 
@@ -50,9 +50,9 @@ def figures(wave, vdd, vref, expected):
     if len(after) < WINDOW + 1:
         raise ValueError(f"the run ends {len(after)} clock edges after valid, short of {WINDOW + 1}")
     first = after[0]
-    if first < len(taps.main_taps()):
-        raise ValueError("valid rose before the chain had a history")
     history = len(taps.main_taps())
+    if first < history:
+        raise ValueError("valid rose before the chain had a history")
     window_edges = edges[first - history:first + WINDOW]
     bits = np.interp(window_edges + 0.75 * PERIOD, time, wave["v(dout)"])
     if np.any(np.abs(bits - half) < 0.25 * vdd):
