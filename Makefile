@@ -3,12 +3,13 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/gotfir.toml
 CELLS := ota int_cap strongarm tap_array comp_sum bias
+GENERATED := int_cap tap_array comp_sum
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 VIN ?= 0.25
 PD ?= 0
 
-.PHONY: all netlist taps typ typ-arguments corners mc layout model datasheet check test signoff clean
+.PHONY: all netlist taps typ typ-arguments corners mc layout model datasheet figures check test signoff clean
 .DELETE_ON_ERROR:
 .PRECIOUS: xschem/%.sch
 
@@ -18,8 +19,8 @@ all: netlist
 taps cells/taps.tcl spice/taps.spice &: scripts/taps.py
 	$(PYTHON) scripts/taps.py --tcl cells/taps.tcl --spice spice/taps.spice
 
-# leaf schematics, typed out from their descriptions
-xschem/%.sch: cells/%.tcl scripts/mksch.tcl
+# regular leaf schematics, typed out from their descriptions (ota, strongarm and bias are drawn)
+$(GENERATED:%=xschem/%.sch): xschem/%.sch: cells/%.tcl scripts/mksch.tcl
 	tclsh scripts/mksch.tcl $< $@
 
 xschem/tap_array.sch xschem/comp_sum.sch: cells/taps.tcl
@@ -30,6 +31,19 @@ build/xschem/%.spice: xschem/%.sch
 	cd build/xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' \
 	    --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem $(CURDIR)/$< > $*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/$*.log)"; exit 1; }
+
+# schematic figure for the documents
+# xschem's --svg --plotfile page is fixed at 1000 x 700, which shrinks a wide schematic into a
+# strip, so the svg is printed at the drawing's own aspect. pngquant keeps the png small.
+doc/ota_schematic.png: xschem/ota.sch
+	@mkdir -p $(HOME)/.xschem build/figures
+	xschem -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' \
+	    --command 'xschem zoom_full; xschem print svg $(CURDIR)/build/figures/ota.svg 4600 1100; exit' \
+	    $(CURDIR)/$< > build/figures/ota.log 2>&1
+	rsvg-convert build/figures/ota.svg -o build/figures/ota.png
+	pngquant --force --speed 1 16 --output $@ build/figures/ota.png
+
+figures: doc/ota_schematic.png
 
 # wake-up sequencer on the kit's cells
 build/sequencer.v: rtl/sequencer.sv scripts/synth.tcl

@@ -190,3 +190,123 @@ at about five iterations a point. The CPU budget of the plan (20 minutes for the
 is met only at typical and reltol 1e-3. Next to try: find the device that fails to converge on
 the edge (a run to just before it with every node saved), and the largest step at the clock
 edges.
+
+Drawn leaf schematics
+---------------------
+
+The OTA, the StrongARM and the bias reference are drawn in xschem with wires, and the regular
+cells (int_cap, tap_array, comp_sum) are still typed out from cells/ by scripts/mksch.tcl. Before
+the switch, each drawn netlist was compared with the netlist of the generated schematic of commit
+83fa49c by ``scripts/compare_cells.sh OLD.spice NEW.spice CELL``. It runs netgen's LVS with the
+kit's setup and also compares the port order and the instance lines as text, because the kit's
+setup ignores the cparasitic wire loads.
+
+.. image:: ota_schematic.png
+   :alt: OTA schematic, made by make figures from the drawn schematic
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 22 20 18
+
+   * - Cell
+     - netgen devices
+     - netgen nets
+     - netgen result
+     - Instance lines
+   * - ota
+     - 45 and 45
+     - 25 and 25
+     - Circuits match uniquely.
+     - 61 identical
+   * - strongarm
+     - 13 and 13
+     - 11 and 11
+     - Circuits match uniquely.
+     - 19 identical
+   * - bias
+     - 19 and 19
+     - 15 and 15
+     - Circuits match uniquely.
+     - 29 identical
+
+The ports are in the same order in all three. The benches gave the same figures on both
+netlists (``signoff sim signoff/gotfir.toml BENCH --corner typical``, schematic):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 20 20
+
+   * - Bench
+     - Figure
+     - Generated
+     - Drawn
+   * - ota_loop
+     - phase margin
+     - 72.169 degrees
+     - 72.169 degrees
+   * - ota_loop
+     - unity-gain bandwidth
+     - 39.075 MHz
+     - 39.075 MHz
+   * - ota_loop
+     - loaded gain
+     - 66.409 dB
+     - 66.409 dB
+   * - ota_loop
+     - OTA current
+     - 225.15 uA
+     - 225.15 uA
+   * - bias_start
+     - start-up to within 5%
+     - 0.08461 us
+     - 0.08461 us
+   * - bias_start
+     - output current
+     - 4.9967 uA
+     - 4.9967 uA
+   * - bias_start
+     - supply current
+     - 13.199 uA
+     - 13.199 uA
+   * - quantizer
+     - decisions lost
+     - 0
+     - 0
+   * - quantizer
+     - decision time
+     - 0.875 ns
+     - 0.875 ns
+   * - quantizer
+     - comparator current
+     - 0.82748 uA
+     - 0.82748 uA
+
+The planted fault tests/faults/ota_miller.patch, applied to a scratch copy of the drawn OTA,
+gave a phase margin of -9.3 degrees and a unity-gain bandwidth of 156 MHz in ota_loop at
+typical (schematic), against at least 60 degrees.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The drawn netlists named the internal nodes net1, net2 and so on, and cm_loop probes
+       ``xdut.x1.sense``.
+     - xschem names a net only from a label or a pin, never from the lab attribute of a wire.
+     - Each internal net carries one lab_wire name on its own wire.
+   * - The kit's rppd, rhigh and cap_cmim symbols print their value expression unevaluated, a
+       line of about 100 characters across the drawing.
+     - expr_eng is not defined in xschem 3.4.7, and its ev procedure fails on values such as
+       27.6u.
+     - text_size_3=0 on the resistors and text_size_5=0 on cap_cmim hide that one text. The
+       netlist does not use it.
+   * - compare_cells.sh passed a netlist with a doubled width.
+     - netgen writes "Circuits match uniquely." and then "Property errors were found." on the
+       next line.
+     - The whole final result is read, and only "Circuits match uniquely." alone passes.
+   * - The OTA figure was a thin strip.
+     - ``--svg --plotfile`` prints on a 1000 by 700 page whatever the drawing's aspect.
+     - ``make figures`` prints the svg at 4600 by 1100 with ``xschem print svg`` and reduces the
+       png to 16 colours with pngquant (112 kB).
