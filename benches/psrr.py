@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed-integrator supply rejection at 10 kHz with the DAC held at all ones."""
+"""Closed-integrator supply rejection at 10 kHz and the centred input, with the DAC held at a full code."""
 
 import math
 import os
@@ -16,8 +16,8 @@ FREQUENCY = 10e3
 ROOM = 27
 TEMPERATURE_STEPS = 10
 
-# The held code balances near inp - inn = +vref, so the search starts there and
-# brackets the offsets that mismatch and the driver resistances can add.
+# All ones balances near inp - inn = +vref, so the search starts there and brackets the
+# offsets that mismatch and the driver resistances can add. All zeros mirrors both.
 BRACKET = (-0.015, 0.025)
 COARSE_STEP = 0.25e-3
 COARSE_POINTS = 24
@@ -34,10 +34,18 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too 
                      r"no such vector|undefined parameter|unable to open", re.I | re.M)
 
 
-def circuit(header, netlist, vcm, nodesets=()):
-    gates = " ".join(["vdd"] * 8 + ["0"] * 8)
+def held_gates(code):
+    """Driver gates of the p and n sides for a DAC held at all ones (1) or all zeros (0)."""
+    if code not in (0, 1):
+        raise ValueError(f"the held code must be 0 or 1, not {code}")
+    high, low = (["vdd"] * 8, ["0"] * 8) if code == 1 else (["0"] * 8, ["vdd"] * 8)
+    return " ".join(high + low)
+
+
+def circuit(header, netlist, vcm, nodesets=(), code=1):
+    gates = held_gates(code)
     guesses = "".join(f".nodeset v({node})={volts:.10g}\n" for node, volts in nodesets)
-    return f"""gotfir closed-integrator supply rejection, dac held at all ones
+    return f"""gotfir closed-integrator supply rejection, dac held at a full code
 .include {header}
 .include {netlist}
 .include {ROOT / 'spice' / 'integrator.spice'}
@@ -57,7 +65,7 @@ einn innsrc inndc offset 0 -0.5
 rinp inpsrc inp 50
 rinn innsrc inn 50
 
-* every p-side tap to vss and every n-side tap to vref, gates from vdd as in the modulator
+* at all ones every p-side tap to vss and every n-side tap to vref, gates from vdd as in the modulator
 xtaps inp inn vgp vgn {gates} vref 0 tap_array
 xdut vgp vgn outp outn cm ibias vdd 0 0 vdd vdd 0 integrator
 xsum outp outn inp inn sa sb {gates} vref 0 comp_sum
@@ -74,28 +82,31 @@ def control(vcm, centre, lines, stepping=(0, 0), saved=()):
                       *[f"save v({node})" for node in saved], *lines, ".endc", ".end", ""])
 
 
-def first_guess(header, netlist, vcm, centre, temperature=ROOM, stepping=(0, 1)):
+def first_guess(header, netlist, vcm, centre, temperature=ROOM, stepping=(0, 1), code=1):
     """A deck that solves the centre at room temperature and follows it to the corner temperature."""
     step = (temperature - ROOM) / TEMPERATURE_STEPS or 1
-    return circuit(header, netlist, vcm) + control(
+    return circuit(header, netlist, vcm, code=code) + control(
         vcm, centre, [f"dc temp {ROOM} {temperature:.9g} {step:.9g}", "print line all"], stepping)
 
 
-def sweep(header, netlist, vcm, centre, start, stop, step):
+def sweep(header, netlist, vcm, centre, start, stop, step, code=1):
     """A deck that follows the input offset in even steps from a solved point."""
     offset, _, solution = start
-    return circuit(header, netlist, vcm, solution.items()) + control(
+    return circuit(header, netlist, vcm, solution.items(), code) + control(
         vcm, centre, [f"dc voffset {offset:.9g} {stop:.9g} {step:.9g}", "print line all"], saved=solution)
 
 
-def measure(header, netlist, vcm, centre, offset, solution, frequency=FREQUENCY):
+def measure(header, netlist, vcm, centre, offset, solution, frequency=FREQUENCY, code=1):
     """A deck that solves one offset, and runs the two ac analyses there if the output is centred."""
-    return circuit(header, netlist, vcm, solution.items()) + control(vcm, centre, f"""alter voffset dc = {offset:.9g}
+    saved = list(solution) + [node for node in ("inp", "inn") if node not in solution]
+    return circuit(header, netlist, vcm, solution.items(), code) + control(vcm, centre, f"""alter voffset dc = {offset:.9g}
 op
 print line all
 let out = v(outp) - v(outn)
 let centre = {centre} + ({offset:.9g})
+let pins = v(inp) - v(inn)
 echo centre_input_v = $&centre
+echo pin_input_v = $&pins
 echo residual_v = $&out
 if abs(out) lt {TOLERANCE}
   alter vdd acmag = 1
@@ -110,7 +121,7 @@ if abs(out) lt {TOLERANCE}
   ac lin 1 {frequency:g} {frequency:g}
   let from_input = mag(v(outp) - v(outn))
   echo gain_input = $&from_input
-end""".split("\n"), saved=solution)
+end""".split("\n"), saved=saved)
 
 
 def vectors(log):
@@ -130,13 +141,19 @@ def nodesets(log):
     return found
 
 
-def figures(log):
-    """psrr_db and the centred input from an ngspice log; a failed run or an uncentred output raises ValueError."""
+def figures(log, full_scale):
+    """psrr_db, the centred input and its error against full_scale from an ngspice log.
+
+    full_scale is the input in volts that ideal devices centre at for the held code (+vref at all
+    ones, -vref at all zeros). The error is taken at the pins, after the 50 ohm source, in percent
+    of the differential reference rail. A failed run or an uncentred output raises ValueError."""
     failed = FAILURE.search(log)
     if failed:
         raise ValueError(f"ngspice failed: {failed.group(0).strip()}")
+    if not full_scale:
+        raise ValueError("the full-scale code is zero")
     found = {}
-    for name in ("centre_input_v", "residual_v", "gain_vdd", "gain_input"):
+    for name in ("centre_input_v", "pin_input_v", "residual_v", "gain_vdd", "gain_input"):
         values = re.findall(rf"^{name} = ({NUMBER})\s*$", log, re.M)
         if not values:
             raise ValueError(f"the log has no {name}")
@@ -148,7 +165,20 @@ def figures(log):
     if found["gain_vdd"] <= 0 or found["gain_input"] <= 0:
         raise ValueError("a gain is zero")
     return {"psrr_db": 20 * math.log10(found["gain_input"] / found["gain_vdd"]),
-            "centre_input_v": found["centre_input_v"]}
+            "centre_input_v": found["centre_input_v"],
+            "pin_input_v": found["pin_input_v"],
+            "centre_error_pct_fs": 100 * abs(found["pin_input_v"] - full_scale) / abs(full_scale)}
+
+
+def held_code(text):
+    """The held code from the bench parameter dac, which signoff passes as a number."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"dac = {text!r} is not a number") from None
+    if value not in (0, 1):
+        raise ValueError(f"dac = {text} must be 1 (all ones) or 0 (all zeros)")
+    return int(value)
 
 
 def run(folder, name, text, strict=True):
@@ -212,16 +242,20 @@ def track(folder, deck, name, start, limit, step, count):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vcm, centre = float(os.environ["SIGNOFF_VCM"]), float(os.environ["SIGNOFF_VREF"])
+    vcm, vref = float(os.environ["SIGNOFF_VCM"]), float(os.environ["SIGNOFF_VREF"])
     temperature = float(os.environ.get("SIGNOFF_TEMP", ROOM))
 
-    def deck(start, stop, step):
-        return sweep(header, netlist, vcm, centre, start, stop, step)
-
     try:
+        code = held_code(os.environ.get("SIGNOFF_DAC", "1"))
+        centre = vref if code == 1 else -vref
+        bracket = BRACKET if code == 1 else (-BRACKET[1], -BRACKET[0])
+
+        def deck(start, stop, step):
+            return sweep(header, netlist, vcm, centre, start, stop, step, code)
+
         # centre guess at the corner temperature, with gmin stepping if source stepping fails
         for stepping in ((0, 1), (1, 0)):
-            log, failed = run(folder, "guess", first_guess(header, netlist, vcm, centre, temperature, stepping),
+            log, failed = run(folder, "guess", first_guess(header, netlist, vcm, centre, temperature, stepping, code),
                               strict=False)
             if not failed:
                 break
@@ -234,7 +268,7 @@ def main():
         start = (0.0, output, solution)
 
         # coarse sweep toward the sign change, then a fine one across the step that crossed
-        limit = BRACKET[1] if start[1] > 0 else BRACKET[0]
+        limit = bracket[1] if start[1] > 0 else bracket[0]
         before, after = track(folder, deck, "bracket", start, limit, math.copysign(COARSE_STEP, limit), COARSE_POINTS)
         before, after = track(folder, deck, "fine", before, after[0], (after[0] - before[0]) / FINE_POINTS, FINE_POINTS)
 
@@ -243,7 +277,7 @@ def main():
             share = before[1] / (before[1] - after[1])
             offset = before[0] + (after[0] - before[0]) * share
             guess = {node: volts + (after[2][node] - volts) * share for node, volts in before[2].items()}
-            log, _ = run(folder, "psrr", measure(header, netlist, vcm, centre, offset, guess), strict=False)
+            log, _ = run(folder, "psrr", measure(header, netlist, vcm, centre, offset, guess, code=code), strict=False)
             found = points(log, nodes)
             if not found:
                 # Newton missed from the interpolated solution, so the neighbours are solved closer first
@@ -259,7 +293,7 @@ def main():
                 after = middle
         else:
             raise ValueError(f"the output was not centred after {ROUNDS} rounds of the search")
-        values = figures(log)
+        values = figures(log, centre)
     except ValueError as error:
         sys.exit(str(error))
     for name, value in values.items():

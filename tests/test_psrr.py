@@ -9,10 +9,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import psrr  # noqa: E402
 
 
-def made_up_log(gain_input="31.6228", gain_vdd="0.00316228", residual="-0.0012", centre="0.802553", extra=""):
-    return f"""Circuit: gotfir closed-integrator supply rejection, dac held at all ones
+def made_up_log(gain_input="31.6228", gain_vdd="0.00316228", residual="-0.0012", centre="0.802553", pins="0.796",
+                extra=""):
+    return f"""Circuit: gotfir closed-integrator supply rejection, dac held at a full code
 Note: Dynamic gmin stepping completed
 {extra}centre_input_v = {centre}
+pin_input_v = {pins}
 residual_v = {residual}
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 gain_vdd = {gain_vdd}
@@ -21,20 +23,36 @@ gain_input = {gain_input}
 
 
 def test_known_answer():
-    values = psrr.figures(made_up_log())
+    values = psrr.figures(made_up_log(), 0.8)
     assert values["psrr_db"] == pytest.approx(80.0, abs=1e-3)
     assert values["centre_input_v"] == pytest.approx(0.802553)
+    assert values["pin_input_v"] == pytest.approx(0.796)
+    # 4 mV short of the 0.8 V rail is 0.5% of full scale, not 1% or 0.25%
+    assert values["centre_error_pct_fs"] == pytest.approx(0.5, rel=1e-9)
+
+
+def test_centre_error_is_a_magnitude_on_either_side():
+    below = psrr.figures(made_up_log(pins="0.796"), 0.8)["centre_error_pct_fs"]
+    above = psrr.figures(made_up_log(pins="0.806"), 0.8)["centre_error_pct_fs"]
+    assert below == pytest.approx(0.5) and above == pytest.approx(0.75)
+
+
+def test_centre_error_follows_the_sign_of_the_code():
+    assert psrr.figures(made_up_log(pins="-0.804"), -0.8)["centre_error_pct_fs"] == pytest.approx(0.5)
+    # a centre on the wrong side of zero is a full two rails off
+    assert psrr.figures(made_up_log(pins="0.804"), -0.8)["centre_error_pct_fs"] == pytest.approx(200.5)
+    assert psrr.figures(made_up_log(pins="-0.796"), 0.8)["centre_error_pct_fs"] == pytest.approx(199.5)
 
 
 def test_ratio_in_both_orders():
     # a supply gain twice the input gain must read -6 dB, not +6 dB
-    assert psrr.figures(made_up_log(gain_input="0.5", gain_vdd="1"))["psrr_db"] == pytest.approx(-20 * math.log10(2))
-    assert psrr.figures(made_up_log(gain_input="1", gain_vdd="0.5"))["psrr_db"] == pytest.approx(20 * math.log10(2))
+    assert psrr.figures(made_up_log(gain_input="0.5", gain_vdd="1"), 0.8)["psrr_db"] == pytest.approx(-20 * math.log10(2))
+    assert psrr.figures(made_up_log(gain_input="1", gain_vdd="0.5"), 0.8)["psrr_db"] == pytest.approx(20 * math.log10(2))
 
 
 def test_last_value_counts():
     log = made_up_log(gain_vdd="1") + "gain_vdd = 0.001\n"
-    assert psrr.figures(log)["psrr_db"] == pytest.approx(20 * math.log10(31.6228 / 0.001))
+    assert psrr.figures(log, 0.8)["psrr_db"] == pytest.approx(20 * math.log10(31.6228 / 0.001))
 
 
 @pytest.mark.parametrize("log", [
@@ -50,10 +68,43 @@ def test_last_value_counts():
     made_up_log(extra="Note: Transient op started\n"),
     made_up_log(extra="outp = (  4.0100000000e-01\t-nan\t)\n"),
     made_up_log()[:120],
+    made_up_log().replace("pin_input_v", "pin_input"),
+    made_up_log(pins="0.79.6"),
+    made_up_log(pins="nan"),
 ])
 def test_missing_or_garbled_log_fails(log):
     with pytest.raises(ValueError):
-        psrr.figures(log)
+        psrr.figures(log, 0.8)
+
+
+def test_zero_full_scale_fails():
+    with pytest.raises(ValueError):
+        psrr.figures(made_up_log(), 0)
+
+
+@pytest.mark.parametrize("text, code", [("1.0", 1), ("1", 1), ("0.0", 0), ("0", 0)])
+def test_held_code(text, code):
+    assert psrr.held_code(text) == code
+
+
+@pytest.mark.parametrize("text", ["0.5", "2", "-1", "ones", ""])
+def test_held_code_out_of_range_fails(text):
+    with pytest.raises(ValueError):
+        psrr.held_code(text)
+
+
+def test_all_zeros_swaps_the_sides():
+    assert psrr.held_gates(1) == " ".join(["vdd"] * 8 + ["0"] * 8)
+    assert psrr.held_gates(0) == " ".join(["0"] * 8 + ["vdd"] * 8)
+    deck = psrr.first_guess("header.spice", "cells.spice", 0.4, -0.8, code=0)
+    assert "xtaps inp inn vgp vgn " + " ".join(["0"] * 8 + ["vdd"] * 8) + " vref 0 tap_array" in deck
+    assert "alter vinp dc = 0\n" in deck and "alter vinn dc = 0.8\n" in deck
+
+
+def test_measure_saves_the_pins():
+    deck = psrr.measure("header.spice", "cells.spice", 0.4, 0.8, 1e-3, {"outp": 0.4, "outn": 0.4})
+    assert "save v(inp)\n" in deck and "save v(inn)\n" in deck
+    assert "echo pin_input_v = $&pins" in deck
 
 
 def test_nodesets_skip_internal_nodes():
@@ -80,6 +131,16 @@ def test_failing_ngspice_exits_nonzero(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stopped:
         psrr.main()
     assert stopped.value.code not in (0, None)
+
+
+def test_unknown_held_code_exits_nonzero(tmp_path, monkeypatch):
+    for name, value in {"DIR": tmp_path, "HEADER": "header.spice", "NETLIST": "cells.spice", "VCM": 0.4, "VREF": 0.8,
+                        "DAC": 0.5}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    with pytest.raises(SystemExit) as stopped:
+        psrr.main()
+    assert stopped.value.code not in (0, None)
+    assert not list(tmp_path.glob("*.sp"))
 
 
 def printed(vectors):
