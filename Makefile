@@ -2,13 +2,16 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 CONFIG := signoff/gotfir.toml
+CROSSINGS := signoff/crossings/crossings.toml
 CELLS := ota int_cap strongarm tap_array comp_sum bias
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 VIN ?= 0.25
 PD ?= 0
+JOBS ?=
+SIM = signoff sim $(if $(JOBS),-j $(JOBS))
 
-.PHONY: all netlist taps typ typ-arguments corners mc layout model datasheet check test signoff clean
+.PHONY: all netlist taps typ typ-arguments corners mc psrr-zeros crossings layout model datasheet check test signoff clean
 .DELETE_ON_ERROR:
 .PRECIOUS: xschem/%.sch
 
@@ -49,17 +52,24 @@ typ-arguments:
 
 typ: typ-arguments netlist
 	@if [[ "$(PD)" == 1 ]]; then \
-	    signoff sim $(CONFIG) powerdown --corner typical --at temp=27 | grep -E '^(powerdown|row|Not)'; \
+	    $(SIM) $(CONFIG) powerdown --corner typical --at temp=27 | grep -E '^(powerdown|row|Not)'; \
 	else \
-	    signoff sim $(CONFIG) typical --corner typical --at vin_fs=$(VIN) | grep -E '^(typical|Not)' \
+	    $(SIM) $(CONFIG) typical --corner typical --at vin_fs=$(VIN) | grep -E '^(typical|Not)' \
 	        | sed -E 's/.*(density=[^,]*).*(supply_ua=[^,]*).*/VIN=$(VIN): \1, \2/'; \
 	fi
 
 corners: netlist
-	signoff sim $(CONFIG) wakeup ota_loop cm_loop bias_start quantizer powerdown tap_weights
+	$(SIM) $(CONFIG) wakeup ota_loop cm_loop bias_start quantizer powerdown tap_weights
 
 mc: netlist
-	signoff sim $(CONFIG) psrr
+	$(SIM) $(CONFIG) psrr tap_weights ota_loop
+
+# outside CI
+psrr-zeros: netlist
+	$(SIM) --out build/signoff/psrr_zeros $(CONFIG) psrr --corner slow_cold --at dac=0
+
+crossings: netlist
+	signoff run $(if $(JOBS),-j $(JOBS)) $(CROSSINGS)
 
 layout model datasheet:
 	@echo "make $@: not built yet; signoff/pending lists it"; exit 2

@@ -21,10 +21,18 @@ xtaps inp inn vgp vgn
 + vref 0 tap_array
 
 * ota inputs cut from the virtual grounds, voltage and current injection
-vinjp otainp vgn dc 0 ac 0
-vinjn otainn vgp dc 0 ac 0
+vinjp otainjp vgn dc 0 ac 0
+vinjn otainjn vgp dc 0 ac 0
 iinjp 0 vgn dc 0 ac 0
 iinjn 0 vgp dc 0 ac 0
+
+* The integrator has no dc feedback here, so an offset from mismatch would rail the outputs.
+* This servo centres them, and its own loop crosses unity below 1 mHz, far under the sweep.
+eservo servo 0 outp outn 1
+rservo servo servolp 1g
+cservo servolp 0 1m
+eservop otainp otainjp servolp 0 -0.5
+eservon otainn otainjn servolp 0 0.5
 
 xota otainp otainn outp outn cm ibias vdd 0 vddota 0 ota
 xcap vgp vgn outp outn 0 vdd vdd 0 int_cap
@@ -37,18 +45,19 @@ xsum outp outn inp inn sa sb
 xcomp 0 sa sb latchp latchn vdd 0 strongarm
 
 .control
-save v(vgp) v(vgn) v(otainp) v(otainn) v(outp) v(outn) i(vinjp) i(vinjn) i(vsupply)
+save v(vgp) v(vgn) v(otainjp) v(otainjn) v(otainp) v(otainn) v(outp) v(outn) i(vinjp) i(vinjn) i(vsupply)
 op
 let ota_current_ua = -i(vsupply) * 1e6
 let tail_headroom_v = @n.xota.xm0.nsg13_lv_pmos[vds] - @n.xota.xm0.nsg13_lv_pmos[vdss]
-print ota_current_ua tail_headroom_v
+let output_offset_mv = (v(outp) - v(outn)) * 1e3
+print ota_current_ua tail_headroom_v output_offset_mv
 
 * voltage injection
 alter vinjp acmag = 0.5
 alter vinjn acmag = 0.5
 alter vinjn acphase = 180
 ac dec 50 1k 1g
-let tv = -(v(vgn) - v(vgp)) / (v(otainp) - v(otainn))
+let tv = -(v(vgn) - v(vgp)) / (v(otainjp) - v(otainjn))
 let open_db = db((v(outp) - v(outn)) / (v(otainp) - v(otainn)))
 meas ac gain_db find open_db at = 1k
 
