@@ -79,9 +79,24 @@ Integrator
    * - cm_loop read 6.4 degrees high.
      - The loop is broken at the vcm pin, and the pair's gate capacitance couples vcm into the
        sense node.
-     - Half the pair width and 300 fF sense capacitors. The bench still reads 2 to 3.5 degrees
-       high against a break at the pair's gate (73.3, 73.0 and 71.4 degrees at typical,
-       slow_cold and fast_hot), which its comment states.
+     - Half the pair width and 300 fF sense capacitors, which left the bench 2 to 3.5 degrees
+       high against a break at the pair's gate.
+   * - cm_loop still read 2.3 to 2.9 degrees high (75.66, 76.42 and 73.41 degrees at typical,
+       slow_cold and fast_hot).
+     - The common-mode loop closes inside the ota cell, from the sense node to the gate of the
+       common-mode pair, and none of its nodes is a port, so the deck could only drive vcm.
+     - cm_loop is a command that copies the ota from the netlist under test with every MOS gate
+       on the sense node moved to a port of its own, and breaks the loop there by voltage and
+       current injection: 73.28, 73.56 and 71.07 degrees (signoff sim cm_loop, schematic). A
+       redrawn ota must keep the node name sense, or the bench stops with an error.
+   * - ota_loop railed its outputs in every mismatch sample (outp 0.05 V and outn 0.78 V in
+       sample 1 at slow_cold) and read 21 to 29 MHz.
+     - With the integrator open at DC and about 69 dB of gain, the offset of a mismatch sample
+       drives the outputs to the rails before the ac analysis.
+     - A differential servo in ota_loop and cm_loop, an ideal low-pass of the output fed back in
+       series with the OTA inputs, holds the outputs within 1.1 mV of each other. Its loop
+       crosses unity below 1 mHz, and the nominal figures are unchanged (31.62 MHz and 74.46
+       degrees at slow_cold, signoff sim ota_loop, schematic).
    * - The integrator latched in reset at slow_cold, outputs at 1.03 V.
      - In reset the inputs follow the outputs, and the tail starves once the input common mode
        passes about 0.5 V.
@@ -190,3 +205,214 @@ at about five iterations a point. The CPU budget of the plan (20 minutes for the
 is met only at typical and reltol 1e-3. Next to try: find the device that fails to converge on
 the edge (a run to just before it with every node saved), and the largest step at the clock
 edges.
+
+Mismatch
+--------
+
+Rows with samples run 50 fixed-seed mismatch samples at each of their corners on the kit's
+mismatch libraries. The rppd mismatch is active in them: samples 1 and 2 of tap_weights at
+typical read Rin as 24.914 and 24.938 kOhm.
+
+The centre error is the input at the pins, after the 50 ohm source, at which the output of the
+held integrator is zero, taken against the full-scale code (+vref with the DAC at all ones, -vref
+at all zeros) in percent of full scale. Ideal devices centre exactly on the full-scale code, so
+the figure carries the offset of the OTA and the gain errors of the taps and drivers. Its limit
+of 0.76% FS is the 1% FS of the recovered row less the lines of the error budget that are
+neither mismatch nor drift of those blocks: the 50 ohm source (0.17% FS), the OTA gain (0.05% FS)
+and the time-constant spread (0.02% FS). At the full code a gain error counts twice what it
+counts at +0.5 FS, so this row is the stricter one. The source is left out of the figure because
+at the full code it moves the centre by 0.38% FS at typical, 0.31% FS at slow_cold and 0.49% FS
+at fast_hot (mean of 50 samples). At +0.5 FS that is 0.19% and 0.25% FS at typical and fast_hot,
+above the 0.17% FS that the budget carries for it.
+
+Worst of 50 samples, from signoff sim of psrr, tap_weights, ota_loop and cm_loop with 50
+samples at each corner (schematic). The all-zeros line is from make psrr-zeros.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - Row
+     - typical
+     - slow_cold
+     - fast_hot
+     - Limit
+     - Result
+   * - psrr, DAC at all ones
+     - 72.2 dB (47)
+     - 65.3 dB (38)
+     - 75.3 dB (47)
+     - 50 dB or more
+     - met
+   * - psrr, DAC at all zeros
+     - not run
+     - 64.1 dB (37)
+     - not run
+     - 50 dB or more
+     - met
+   * - centre_error, all ones
+     - 0.295% FS (31)
+     - 0.309% FS (31)
+     - 0.282% FS (31)
+     - 0.76% FS or less
+     - met
+   * - centre_error, all zeros
+     - not run
+     - 0.330% FS (30)
+     - not run
+     - 0.76% FS or less
+     - met
+   * - tap_weight_error
+     - 0.262% (44)
+     - 0.274% (44)
+     - 0.265% (44)
+     - 0.5% or less
+     - met
+   * - tap_sum_error
+     - 0.214% (27)
+     - 0.241% (27)
+     - 0.228% (27)
+     - 0.2% or less
+     - missed in 3, 4 and 3 samples
+   * - OTA unity-gain bandwidth
+     - 35.64 MHz (20)
+     - 27.92 MHz (20)
+     - 43.37 MHz (20)
+     - 30 MHz or more
+     - missed in 10 samples at slow_cold
+   * - OTA phase margin
+     - 71.45 deg (20)
+     - 73.36 deg (20)
+     - 68.29 deg (25)
+     - 60 deg or more
+     - met
+   * - common-mode phase margin
+     - 72.54 deg
+     - 72.72 deg
+     - 70.34 deg
+     - 60 deg or more
+     - met
+
+The sample of the worst figure is given in parentheses. Over the samples the servo of the loop
+benches held the outputs within 1.1 mV of each other.
+
+The tap sum misses because of Rin. The sum error of a side follows its Rin (correlation 0.99
+over the 50 samples at typical), whose spread is 0.081% for two segments of 2 by 96 um, and the
+worst of 100 sides reaches 2.5 to 3 sigma. Rin built as two parallel strings of two 2 by 192.6 um
+segments has four times the area. On a copy of the netlist changed that way the worst of 50
+samples was 0.141%, 0.166% and 0.162% at typical, slow_cold and fast_hot (tap_weights deck, the
+same seeds, schematic). The change is not made, and the row stands in signoff/pending.
+
+The kit's mismatch library draws the number of standard deviations of each rppd from
+gauss(1, 1, 1), whose mean is 1, not 0. In a deck of 200 resistors of 2 by 20 um the mean moved
+by +0.20% against the typical library, with a spread of 0.28%. The tap_weights samples at typical
+on a copy of the library with a zero mean gave the same sum error (mean 0.10%, worst 0.23%), so
+this shift does not set the row.
+
+The bandwidth at slow_cold follows the OTA supply current (correlation 0.996), which spreads from
+130 to 169 uA over the samples against 150 uA nominal, through the bias cell and the OTA's
+mirrors. The nominal margin of 1.62 MHz (5%) is about one sigma of the bandwidth (1.47 MHz).
+About 35 MHz at slow_cold on nominal devices, or a current spread halved by mirror devices of four
+times the area, would hold the row (ota_bandwidth_mismatch, in signoff/pending).
+
+Crossings
+---------
+
+make crossings runs the shortest bench of each block once at the crossings of the ranges that
+the three corners leave out, from signoff/crossings/crossings.toml, which CI does not run. The
+crossings are fast_hot_low (ff, 1.08 V, 85 C, bcs passives), slow_cold_bcs (ss, 1.08 V, -40 C,
+bcs passives) and fast_hot_wcs (ff, 1.32 V, 85 C, wcs passives). powerdown runs at 85 C at each,
+so at slow_cold_bcs it is ss at 1.08 V and 85 C, and psrr takes 5 mismatch samples. The run
+ended in SIGNOFF PASS (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 14 12 12 12 10
+
+   * - Bench
+     - Figure
+     - Limit
+     - fast_hot_low
+     - slow_cold_bcs
+     - fast_hot_wcs
+     - Result
+   * - ota_loop
+     - unity-gain bandwidth
+     - 30 MHz or more
+     - 44.65 MHz
+     - 43.39 MHz
+     - 34.04 MHz
+     - met
+   * - ota_loop
+     - phase margin
+     - 60 deg or more
+     - 68.60 deg
+     - 68.20 deg
+     - 75.24 deg
+     - met
+   * - cm_loop
+     - phase margin
+     - 60 deg or more
+     - 69.82 deg
+     - 69.57 deg
+     - 75.16 deg
+     - met
+   * - psrr
+     - supply rejection, worst of 5
+     - 50 dB or more
+     - 71.7 dB
+     - 66.0 dB
+     - 78.7 dB
+     - met
+   * - psrr
+     - centre error, worst of 5
+     - 0.76% FS or less
+     - 0.123% FS
+     - 0.142% FS
+     - 0.131% FS
+     - met
+   * - bias_start
+     - start-up
+     - 1.5 us or less
+     - 0.164 us
+     - 0.112 us
+     - 0.113 us
+     - met
+   * - quantizer
+     - capture errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+   * - tap_weights
+     - worst weight error
+     - 0.5% or less
+     - 0.036%
+     - 0.032%
+     - 0.054%
+     - met
+   * - tap_weights
+     - sum error
+     - 0.2% or less
+     - 0.034%
+     - 0.024%
+     - 0.047%
+     - met
+   * - powerdown
+     - current at 85 C
+     - 2 uA or less
+     - 0.675 uA
+     - 0.071 uA
+     - 0.870 uA
+     - met
+
+ota_loop was also run with 50 mismatch samples at each crossing (signoff sim, schematic). The
+worst bandwidth was 41.35, 38.58 and 31.41 MHz and the worst phase margin 68.15, 67.54 and 74.51
+degrees at fast_hot_low, slow_cold_bcs and fast_hot_wcs.
+
+Against 30 MHz and 60 degrees, the least margins of the OTA loop are therefore 1.62 MHz of
+bandwidth at slow_cold on nominal devices, -2.08 MHz at slow_cold over 50 samples (the miss
+above), 1.41 MHz at fast_hot_wcs over 50 samples, and 7.5 degrees of phase margin at
+slow_cold_bcs over 50 samples. The DC run of the whole modulator at +0.8 FS at slow_cold, which
+the design review asks for among the crossing runs, has not been run.

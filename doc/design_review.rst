@@ -42,9 +42,12 @@ schematic, in signoff sim runs of the benches named, unless the CI run is named.
        current by 2.4 mV/V input-referred.
      - medium
      - Every main driver's on-resistance is at most 0.05% of its tap resistor at slow_cold.
-     - psrr bench with the DAC held at all ones (and once at all zeros at slow_cold):
-       worst of 50 samples 72.2 dB at typical, 65.3 dB at slow_cold and 75.3 dB at fast_hot with the DAC at all ones. At all zeros, slow_cold gives 66.7 dB worst of 4 samples.. Driver sizes were set from an on-resistance run at slow_cold (77.5 ohm
-       for 10 um of NMOS, 522 ohm for 10 um of PMOS).
+     - psrr bench with the DAC held at all ones at every corner, and at all zeros at slow_cold
+       once (make psrr-zeros): worst of 50 samples 72.2 dB at typical, 65.3 dB at slow_cold and
+       75.3 dB at fast_hot at all ones, and 64.1 dB at slow_cold at all zeros. The centre of
+       the held integrator lies within 0.31% FS of the full-scale code at all ones and 0.33% FS
+       at all zeros (centre_error row, 0.76% FS or less). Driver sizes were set from an
+       on-resistance run at slow_cold (77.5 ohm for 10 um of NMOS, 522 ohm for 10 um of PMOS).
    * - 5
      - The PMOS input pair leaves its tail in triode at slow_cold, which costs bandwidth and
        supply rejection.
@@ -78,3 +81,6 @@ schematic, in signoff sim runs of the benches named, unless the CI run is named.
      - low
      - 180 uA at typical, and ota_loop carries the real loads.
      - ota_loop at slow_cold and fast_hot with those loads: phase margin 72.2, 74.5 and 68.7 degrees and unity-gain bandwidth 39.1, 31.6 and 46.8 MHz at typical, slow_cold and fast_hot, with the bias cell, the tap array, the summer and the StrongARM as loads.
+       The ota_bandwidth_mismatch row, 50 mismatch samples at slow_cold, reads 27.9 MHz and
+       falls below 30 MHz in 10 samples, because the OTA current spreads with its bias mirrors.
+       It stands in signoff/pending.

@@ -72,9 +72,15 @@ make check                 # the test command: unit tests, then signoff run on e
 `make typ` takes VIN in units of full scale (-1 to +1, the differential reference rail) and PD
 as 0 or 1; with PD=1 it runs the power-down bench at typical instead. A value that is not a
 number or lies out of range stops with an error before any simulation starts. `make corners`
-runs every bench at every corner, `make mc` runs the 50-sample mismatch set of the supply
-rejection, `make netlist` writes every netlist under build/, and `make clean` removes build/.
-`make layout`, `make model` and `make datasheet` are not built yet and say so.
+runs every bench at every corner, `make mc` runs the 50-sample mismatch sets of psrr,
+tap_weights and ota_loop, `make netlist` writes every netlist under build/, and `make clean`
+removes build/. `make layout`, `make model` and `make datasheet` are not built yet and say so.
+JOBS=N limits a designer run to N cores.
+
+Two longer runs are kept out of CI. `make psrr-zeros` runs psrr with the DAC held at all zeros,
+50 samples at slow_cold. `make crossings` runs the shortest bench of each block at the crossings
+of the ranges that the three corners leave out, from signoff/crossings/crossings.toml. The
+design notes record both.
 
 ## Sign-off
 
@@ -85,8 +91,10 @@ that ends in SIGNOFF OPEN has failed only on items listed in signoff/pending, ea
 reason, and CI prints that list.
 
 The limits are those of the specification, in signoff/gotfir.limits.toml, a copy of the locked
-file that is never edited here. Benches are plain ngspice decks in benches/, except psrr, a
-command that writes its own decks.
+file that is never edited here. Benches are plain ngspice decks in benches/, except psrr and
+cm_loop, commands that write their own decks. cm_loop copies the ota from the netlist under
+test with the gate of its common-mode pair on a port of its own, because the common-mode loop
+closes inside that cell.
 
 ## Layout of the repository
 
@@ -99,7 +107,7 @@ command that writes its own decks.
 | scripts/ | the tap script, the DC estimator, the schematic writer, synthesis and the SPICE converter of the sequencer |
 | benches/ | ngspice decks, the psrr command and the recovery of whole-modulator figures |
 | tests/ | unit tests, test inputs in tests/cases, planted faults in tests/faults, the Icarus test of the sequencer |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| signoff/ | the sign-off configuration, the locked limits, the list of open items and the crossings configuration, which CI does not run |
 | doc/ | design review and design notes |
 
 ## CPU time
