@@ -12,7 +12,7 @@ PD ?= 0
 JOBS ?=
 SIM = signoff sim $(if $(JOBS),-j $(JOBS))
 
-.PHONY: all netlist taps typ typ-arguments corners mc psrr-zeros crossings layout model datasheet figures check test signoff clean
+.PHONY: all netlist taps typ typ-arguments corners mc psrr-zeros crossings levels swing swing-slow_cold swing-fast_hot layout model datasheet figures check test signoff clean
 .DELETE_ON_ERROR:
 .PRECIOUS: xschem/%.sch
 
@@ -21,6 +21,10 @@ all: netlist
 # tap weights and resistor lengths
 taps cells/taps.tcl spice/taps.spice &: scripts/taps.py
 	$(PYTHON) scripts/taps.py --tcl cells/taps.tcl --spice spice/taps.spice
+
+# bench clock, every corner listed
+benches/clock.sp: scripts/clock.py
+	$(PYTHON) scripts/clock.py --cycles 313 --output $@
 
 # regular leaf schematics, typed out from their descriptions (ota, strongarm and bias are drawn)
 $(GENERATED:%=xschem/%.sch): xschem/%.sch: cells/%.tcl scripts/mksch.tcl
@@ -56,7 +60,7 @@ build/sequencer.v: rtl/sequencer.sv scripts/synth.tcl
 build/sequencer.spice: build/sequencer.v scripts/spice_netlist.tcl
 	tclsh scripts/spice_netlist.tcl build/sequencer.v $@
 
-netlist: $(NETLISTS) build/sequencer.spice
+netlist: $(NETLISTS) build/sequencer.spice benches/clock.sp
 
 # designer runs
 typ-arguments:
@@ -84,6 +88,25 @@ psrr-zeros: netlist
 
 crossings: netlist
 	signoff run $(if $(JOBS),-j $(JOBS)) $(CROSSINGS)
+
+# conversion at four levels and signs at typical, each in a folder of its own (make -j4 levels)
+LEVELS := -0.75 -0.25 0.25 0.75
+levels: $(LEVELS:%=level%)
+
+level%: netlist
+	$(SIM) --out build/signoff/level$* $(CONFIG) typical --corner typical --at vin_fs=$* \
+	    | grep -E '^(typical|row|Not)'
+
+# integrator swing at the ends of the input range, on the whole modulator (make -j2 swing)
+swing: swing-slow_cold swing-fast_hot
+
+swing-slow_cold: netlist
+	$(SIM) --out build/signoff/$@ $(CONFIG) wakeup --corner slow_cold --at vin_fs=0.8 \
+	    | grep -E '^(wakeup|row|Not)'
+
+swing-fast_hot: netlist
+	$(SIM) --out build/signoff/$@ $(CONFIG) wakeup --corner fast_hot --at vin_fs=-0.8 \
+	    | grep -E '^(wakeup|row|Not)'
 
 layout model datasheet:
 	@echo "make $@: not built yet; signoff/pending lists it"; exit 2

@@ -1,6 +1,9 @@
 * whole modulator from power-down release, shared by the wakeup and typical benches
 .include ../spice/gotfir.spice
-.options method=gear reltol=1e-3
+* klu: at ss and -40 C the leakage of stacked standard-cell nodes falls below the pivot
+* threshold of the default solver, whose ordering then fills in seven times and runs five
+* times slower
+.options method=gear reltol=1e-3 klu
 .param period=100n edge=0.2n release=205n
 .param vin_p={vcm + vin_fs * vref / 2} vin_n={vcm - vin_fs * vref / 2}
 .csparam vin_fs={vin_fs}
@@ -20,7 +23,10 @@ rinn inn_s inn 50
 cinn inn 0 1p
 
 * clock and power-down pins, driven through 100 ohm with 200 ps edges
-vclk clk_s 0 pulse(0 {vdd} 0 {edge} {edge} {period / 2 - edge} {period})
+* a pulse source finds its place in the period with floor(), so a time point one ulp short of
+* a rising edge falls in the previous period and sets no breakpoint at the end of the rise; the
+* next step then spans the whole edge. The clock is therefore a list of its corners.
+.include clock.sp
 rclk clk_s clk 100
 vpd pd_s 0 pwl(0 {vdd} {release} {vdd} {release + edge} 0)
 rpd pd_s pd 100

@@ -15,7 +15,7 @@ rinp inp_s inp 50
 vinn inn_s 0 {vcm}
 rinn inn_s inn 50
 
-vclk clk_s 0 pulse(0 {vdd} 0 {edge} {edge} {period / 2 - edge} {period})
+.include clock.sp
 rclk clk_s clk 100
 vpd pd_s 0 {vdd}
 rpd pd_s pd 100

@@ -179,9 +179,50 @@ Whole modulator
 Whole-modulator runs at slow_cold and fast_hot
 ----------------------------------------------
 
-The wake and recovered rows have no figure at slow_cold and fast_hot yet, because the
-whole-modulator transient does not complete there. Each attempt, all on the wake-up bench with
-the clock buffer in place:
+The whole-modulator transient stopped with 'timestep too small' on a rising clock edge at every
+corner, at an edge that moved with any change of option, solver or node order. The cause is the
+bench clock, a pulse source, and it is fixed by listing the clock's corners.
+
+The evidence, from diagnostic copies of the wake-up deck at slow_cold (schematic, reltol 1e-3):
+
+- The stop is deterministic for one deck. The plain deck stopped at 3.1 us ('trouble with node
+  "vcm"'), a copy with rshunt = 1e12 at 2.4 us, a copy with KLU and rshunt = 1e12 at 2.7 us
+  ("inn"), and the last with itl4 = 40 and itl4 = 100 at the same 2.7 us after the same 1840 time
+  points. The iteration limit plays no part.
+- In the last copy the first invalid floating-point operation was trapped in a debugger (the
+  invalid-operation exception unmasked 40 s into the run). It lies in the PSP model's evaluation
+  of xdut.xfir.xff6.xp16, the output pull-up of the seventh chain flip-flop, at a time point
+  1.000 ns after the accepted point at 2.7 us. The Newton iterate then holds 530 nodes outside
+  -0.5 to 1.6 V, the internal gate node of xdut.xfir.xff6.xp11 at 1e84 V and internal nodes of
+  every block at up to 3e9 V. ngspice evaluates OSDI models at the last iterate, with no
+  predictor, so each retry at a smaller step starts from that state and the step falls to
+  1.25e-20 s. The node that the message names is only the first in ngspice's order.
+- A step of 1 ns from a rising edge is 0.1 times the largest step of 10 ns, the limit that
+  applies at a breakpoint when no later breakpoint is near. The clock's 0.2 ns rise was therefore
+  taken in one step. A pulse source finds its place in the period as floor(t / T). The
+  breakpoint at the start of the rise is set as the end of the fall plus the time to the next
+  period, which lands one ulp short of n T (2.6999999999999996e-06 for 2.7 us), and floor of
+  that gives the previous period. The source then sets no breakpoint at the end of the rise.
+  Whether a given edge is hit depends on the rounding of the time points before it, so every
+  change of option, solver, node order or clock delay moved the stop.
+- The same deck with the clock as a piecewise-linear source that lists every corner (KLU,
+  rshunt = 1e12) ran the whole 31.2 us at slow_cold in 17.7 minutes of CPU.
+
+The fix is in the benches: scripts/clock.py writes benches/clock.sp, the 313 cycles of the bench
+clock with every corner listed, and the whole-modulator and power-down decks include it. The
+circuit is unchanged.
+
+The slow_cold runs were also five times slower than typical for the same number of time points
+and iterations (2 us of the wake-up run: 180 s against 36 s, of which matrix factoring 130 s
+against 3.5 s). At ss and -40 C the leakage of stacked standard-cell nodes, such as the node
+between the two series devices of a NAND, falls below the pivot threshold of ngspice's default
+solver. Its ordering then filled in 56725 entries against 8261 at typical. One sg13g2_dfrbp_1
+alone at ss and -40 C needs gmin stepping for its operating point and produces NaN in its first
+Newton iterations, which a 1 pS shunt at each node removes. The whole-modulator decks use the KLU
+solver, which factors the same matrix in 0.45 s for the first 0.6 us against 41 s. The shunt is
+not used in the benches, because it only served the diagnosis.
+
+Earlier attempts, kept for the record:
 
 .. list-table::
    :header-rows: 1
@@ -198,13 +239,11 @@ the clock buffer in place:
    * - gear, reltol 1e-4, largest step 10 ns
      - slow_cold and fast_hot passed the points where the runs above stopped, but neither had
        finished after 41 minutes of CPU, past the time-out of the bench, and both were ended.
-
-The runs spend about 6 ms of CPU on each Newton iteration (30 ms of the 37 ms of an analysis
-point are device evaluation) over about 960 transistors, two thirds of them in standard cells,
-at about five iterations a point. The CPU budget of the plan (20 minutes for the wake-up run)
-is met only at typical and reltol 1e-3. Next to try: find the device that fails to converge on
-the edge (a run to just before it with every node saved), and the largest step at the clock
-edges.
+   * - rshunt = 1e12, and KLU with rshunt = 1e12, at slow_cold
+     - stopped at 2.4 us and 2.7 us. rshunt = 1e9 stopped at 11.0 us, and a largest step of 2 ns
+       at 19.2 us, 0.15 ns into a rising edge.
+   * - all rppd and rhigh resistors replaced by ideal resistors (diagnostic copy only)
+     - stopped at 6.1 us.
 
 Drawn leaf schematics
 ---------------------
