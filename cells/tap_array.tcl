@@ -23,7 +23,6 @@ foreach side {p n} {
         pmos MP$side$i [list d d$side$i g g$side$i s vref b vref] \
             [list w=[lindex $pmos_width $i] l=0.13u ng=[lindex $pmos_fingers $i]] \
             "pull-up of the $ohms tap at 0.8 V gate drive"
-        wire W$side$i d$side$i 5f "driver output to the array"
     }
 }
 
@@ -42,14 +41,12 @@ foreach side {p n} {
 foreach side {p n} {
     foreach i {0 1 2 3 4 5 6 7} {
         set from d$side$i
-        for {set segment 1} {$segment <= $tap_segments} {incr segment} {
-            set to [expr {$segment == $tap_segments ? "vg$side" : "t$side${i}_$segment"}]
+        set segments [lindex $tap_segments $i]
+        for {set segment 1} {$segment <= $segments} {incr segment} {
+            set to [expr {$segment == $segments ? "vg$side" : "t$side${i}_$segment"}]
             rppd RT$side${i}_$segment [list p $from m $to] [list w=$rppd_width l=[lindex $tap_length $i]] \
-                "tap $i, rin over its weight in $tap_segments equal segments"
+                "tap $i, rin over its weight in $segments segments near 24 kohm"
             set from $to
         }
     }
 }
-
-wire WVGP vgp 20f "virtual ground spine along the array"
-wire WVGN vgn 20f "virtual ground spine along the array"

@@ -2,11 +2,12 @@
 set rppd_width 2u
 set rhigh_width 0.5u
 set rin_segments 2
-set tap_segments 8
+set tap_segments {16 10 8 6 6 8 10 16}
+set dummy_length 184.900u
 set rin_length 96.170u
-set tap_length {357.655u 231.195u 160.265u 134.965u 134.965u 160.265u 231.195u 357.655u}
-set tap_ohms {371.13k 240.00k 166.46k 140.22k 140.22k 166.46k 240.00k 371.13k}
+set tap_length {178.690u 184.900u 160.270u 180.050u 180.050u 160.270u 184.900u 178.690u}
+set tap_ohms {371.12k 240.00k 166.46k 140.23k 140.23k 166.46k 240.00k 371.12k}
 set rs_length 6.655u
 set rff_length 8.350u
-set rc_length {34.895u 38.305u 44.785u 57.300u 82.215u 137.030u 283.030u 1003.595u}
-set rc_ohms {103.5k 113.6k 132.7k 169.7k 243.4k 405.5k 837.1k 2967.5k}
+set rc_length {34.895u 38.305u 44.785u 57.300u 82.210u 137.020u 282.980u 1003.035u}
+set rc_ohms {103.5k 113.6k 132.7k 169.7k 243.4k 405.4k 837.0k 2965.8k}

@@ -25,9 +25,13 @@ RPPD_SHEET, RPPD_HEAD, RPPD_WIDTH_DELTA = 260.0, 70e-6, 6e-9
 RHIGH_SHEET, RHIGH_HEAD, RHIGH_WIDTH_DELTA = 1360.0, 1.6e-4, -0.04e-6
 RPPD_WIDTH = 2e-6
 RHIGH_WIDTH = 0.5e-6
-TAP_SEGMENTS = 8
+# segments of each tap, even so that the drawn array can place half of them on each side of its
+# centre, and chosen so that every segment is near 24 kOhm and the drawn columns are near one height
+TAP_SEGMENTS = (16, 10, 8, 6, 6, 8, 10, 16)
 RIN_SEGMENTS = 2
 GRID = 5e-9
+# rppd lengths on 10 nm, so that a segment drawn about its centre keeps both ends on the 5 nm grid
+RPPD_GRID = 10e-9
 
 
 def chebyshev(order, x):
@@ -91,14 +95,14 @@ def rhigh_ohms(length, width=RHIGH_WIDTH):
 
 def segment_length(ohms, segments, model):
     """Length on the drawing grid of one of `segments` equal series segments that make `ohms`."""
-    sheet, head, delta, width = {
-        "rppd": (RPPD_SHEET, RPPD_HEAD, RPPD_WIDTH_DELTA, RPPD_WIDTH),
-        "rhigh": (RHIGH_SHEET, RHIGH_HEAD, RHIGH_WIDTH_DELTA, RHIGH_WIDTH),
+    sheet, head, delta, width, grid = {
+        "rppd": (RPPD_SHEET, RPPD_HEAD, RPPD_WIDTH_DELTA, RPPD_WIDTH, RPPD_GRID),
+        "rhigh": (RHIGH_SHEET, RHIGH_HEAD, RHIGH_WIDTH_DELTA, RHIGH_WIDTH, GRID),
     }[model]
     body = ohms / segments - head / width
     if body <= 0:
         raise ValueError(f"{ohms:g} ohm in {segments} segments is below the head resistance")
-    return round(body * (width + delta) / sheet / GRID) * GRID
+    return round(body * (width + delta) / sheet / grid) * grid
 
 
 def design():
@@ -106,8 +110,8 @@ def design():
     weights = main_taps()
     rin_length = segment_length(RIN, RIN_SEGMENTS, "rppd")
     rin = RIN_SEGMENTS * rppd_ohms(rin_length)
-    tap_lengths = [segment_length(RIN / weight, TAP_SEGMENTS, "rppd") for weight in weights]
-    taps = [TAP_SEGMENTS * rppd_ohms(length) for length in tap_lengths]
+    tap_lengths = [segment_length(RIN / weight, segments, "rppd") for weight, segments in zip(weights, TAP_SEGMENTS)]
+    taps = [segments * rppd_ohms(length) for length, segments in zip(tap_lengths, TAP_SEGMENTS)]
     realized = [rin / ohms for ohms in taps]
     gain = loop_gain()
     compensation = compensation_taps(realized)
@@ -152,7 +156,8 @@ def write_tcl(values, path):
              f"set rppd_width {RPPD_WIDTH * 1e6:g}u",
              f"set rhigh_width {RHIGH_WIDTH * 1e6:g}u",
              f"set rin_segments {RIN_SEGMENTS}",
-             f"set tap_segments {TAP_SEGMENTS}",
+             "set tap_segments {" + " ".join(str(segments) for segments in TAP_SEGMENTS) + "}",
+             f"set dummy_length {max(values['tap_lengths']) * 1e6:.3f}u",
              f"set rin_length {values['rin_length'] * 1e6:.3f}u",
              "set tap_length {" + " ".join(f"{length * 1e6:.3f}u" for length in values["tap_lengths"]) + "}",
              "set tap_ohms {" + " ".join(f"{ohms / 1e3:.2f}k" for ohms in values["taps"]) + "}",

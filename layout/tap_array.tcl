@@ -1,0 +1,333 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tap_array.tcl
+# Run from the project's root. Writes build/layout/tap_array.gds without EXTBlock, which
+# scripts/extblock.py adds.
+
+source cells/taps.tcl
+set gds_out [expr {[info exists env(TAP_ARRAY_GDS)] ? $env(TAP_ARRAY_GDS) : "build/layout/tap_array.gds"}]
+
+proc um {value} {
+    return [string map {u ""} $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
+    label $name c $layer
+    port make
+}
+
+drc off
+cellname rename (UNNAMED) tap_array
+load tap_array
+units microns
+
+# array grid
+set pitch 3.0
+set width [um $rppd_width]
+set row_pitch 0.8
+set top_row0 100.0
+set bottom_row0 -100.0
+set rin_gap 4.0
+
+proc row_y {band row} {
+    if {$band eq "top"} {
+        return [expr {$::top_row0 + $row * $::row_pitch}]
+    }
+    return [expr {$::bottom_row0 - $row * $::row_pitch}]
+}
+
+# rppd body from y1 to y2 with its end contacts; returns the two contact centres
+proc segment {x y1 y2} {
+    set half [expr {$::width / 2}]
+    rect pres [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    foreach {edge sign} [list $y2 1 $y1 -1] {
+        set near [expr {$edge + $sign * 0.2}]
+        set far [expr {$edge + $sign * 0.36}]
+        rect poly [expr {$x - $half}] $edge [expr {$x + $half}] [expr {$edge + $sign * 0.43}]
+        rect pc [expr {$x - $half + 0.07}] [expr {min($near, $far)}] [expr {$x + $half - 0.07}] [expr {max($near, $far)}]
+        rect metal1 [expr {$x - $half + 0.02}] [expr {min($near, $far)}] [expr {$x + $half - 0.02}] [expr {max($near, $far)}]
+    }
+    return [list [expr {$y2 + 0.28}] [expr {$y1 - 0.28}]]
+}
+
+proc via {layer x y} {
+    rect $layer [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# metal1 from a contact centre to a row, and a via1 onto the row
+proc stub {x from to} {
+    set extra [expr {$to > $from ? 0.2 : -0.2}]
+    rect metal1 [expr {$x - 0.15}] [expr {min($from, $to + $extra)}] [expr {$x + 0.15}] [expr {max($from, $to + $extra)}]
+    via via1 $x $to
+}
+
+proc track {layer y x1 x2} {
+    rect $layer [expr {min($x1, $x2) - 0.25}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.25}] [expr {$y + 0.15}]
+}
+
+# column order
+# Each tap has half of its segments on either side of the centre, p and n of one tap side by
+# side, so a mirror of one half about the centre puts every tap's centroid on the centre.
+set slots {}
+foreach i {0 1 2 3 4 5 6 7} {
+    set count [expr {[lindex $tap_segments $i] / 2}]
+    for {set j 0} {$j < $count} {incr j} {
+        lappend slots [list [expr {($j + 0.5) / $count + 0.001 * $i}] $i $j]
+    }
+}
+set half {}
+foreach slot [lsort -real -index 0 $slots] {
+    lassign $slot position i j
+    if {($i + $j) % 2} {
+        lappend half [list tap n $i] [list tap p $i]
+    } else {
+        lappend half [list tap p $i] [list tap n $i]
+    }
+}
+set columns [list {dummy} {dummy}]
+lappend columns {*}[lreverse $half] {rin a} {rin b} {*}$half {dummy} {dummy}
+set last [expr {[llength $columns] - 1}]
+set right [expr {$last * $pitch}]
+
+# drivers, p0 n0 p1 n1 and so on, under the array
+set spread [expr {$right / 16.0}]
+set drivers {}
+foreach i {0 1 2 3 4 5 6 7} {
+    foreach side {p n} {
+        set x [expr {(floor((([llength $drivers] + 0.5) * $spread) / $pitch) + 0.5) * $pitch}]
+        dict set riser $side$i [expr {$x + $pitch}]
+        lappend drivers [list $side $i $x]
+    }
+}
+
+# resistor columns
+set dummy_half [expr {[um $dummy_length] / 2}]
+set rin [um $rin_length]
+set k 0
+foreach column $columns {
+    set x [expr {$k * $pitch}]
+    switch [lindex $column 0] {
+        dummy {
+            lassign [segment $x -$dummy_half $dummy_half] top bottom
+            set strap [expr {$k < 2 ? -3.0 : $right + 3.0}]
+            foreach y [list $top $bottom] {
+                rect metal1 [expr {min($x, $strap)}] [expr {$y - 0.16}] [expr {max($x, $strap)}] [expr {$y + 0.16}]
+            }
+        }
+        tap {
+            lassign $column kind side i
+            set half_length [expr {[um [lindex $tap_length $i]] / 2}]
+            dict lappend chain $side$i [list $k {*}[segment $x -$half_length $half_length]]
+        }
+        rin {
+            set lower [segment $x [expr {-$rin_gap / 2 - $rin}] [expr {-$rin_gap / 2}]]
+            set upper [segment $x [expr {$rin_gap / 2}] [expr {$rin_gap / 2 + $rin}]]
+            dict set rin_column [lindex $column 1] [list $x [lindex $upper 0] [lindex $upper 1] [lindex $lower 0] [lindex $lower 1]]
+        }
+    }
+    incr k
+}
+
+# input resistors
+# Column a holds the lower segment of rin p and the upper one of rin n, column b the other two,
+# so both sides share one centroid in x and in y.
+lassign [dict get $rin_column a] xa a_top a_upper_bottom a_lower_top a_bottom
+lassign [dict get $rin_column b] xb b_top b_upper_bottom b_lower_top b_bottom
+set xmid [expr {($xa + $xb) / 2}]
+rect metal1 $xa [expr {$a_lower_top - 0.15}] [expr {$xmid + 0.15}] [expr {$a_lower_top + 0.15}]
+rect metal1 [expr {$xmid - 0.15}] [expr {$a_lower_top - 0.15}] [expr {$xmid + 0.15}] [expr {$b_upper_bottom + 0.15}]
+rect metal1 [expr {$xmid - 0.15}] [expr {$b_upper_bottom - 0.15}] $xb [expr {$b_upper_bottom + 0.15}]
+rect metal1 [expr {$xb - 0.15}] $b_lower_top [expr {$xb + 0.15}] -0.7
+via via1 $xb -0.9
+rect metal1 [expr {$xa - 0.15}] 0.7 [expr {$xa + 0.15}] $a_upper_bottom
+via via1 $xa 0.9
+rect metal2 [expr {$xb - 0.15}] -1.05 [expr {$xb + 0.15}] 0.15
+rect metal2 [expr {$xa - 0.15}] -0.15 [expr {$xb + 0.15}] 0.15
+rect metal2 [expr {$xa - 0.15}] -0.15 [expr {$xa + 0.15}] 1.05
+
+set join_p -6.0
+set join_n [expr {$right + 6.0}]
+stub $xa $a_bottom [row_y bottom 18]
+track metal2 [row_y bottom 18] $xa -9.0
+pin inp metal2 -9.25 [expr {[row_y bottom 18] - 0.15}] -8.75 [expr {[row_y bottom 18] + 0.15}]
+stub $xb $b_bottom [row_y bottom 19]
+track metal2 [row_y bottom 19] $xb [expr {$right + 9.0}]
+pin inn metal2 [expr {$right + 8.75}] [expr {[row_y bottom 19] - 0.15}] [expr {$right + 9.25}] [expr {[row_y bottom 19] + 0.15}]
+stub $xb $b_top [row_y top 0]
+track metal2 [row_y top 0] $xb $join_p
+stub $xa $a_top [row_y top 1]
+track metal2 [row_y top 1] $xa $join_n
+
+# virtual grounds, top and bottom rows joined on metal3 at the sides
+foreach {side join row} [list p $join_p 0 n $join_n 1] {
+    foreach band {top bottom} {
+        via via2 $join [row_y $band $row]
+    }
+    rect metal3 [expr {$join - 0.15}] [expr {[row_y bottom $row] - 0.2}] [expr {$join + 0.15}] [expr {[row_y top $row] + 0.2}]
+    pin vg$side metal3 [expr {$join - 0.15}] -0.5 [expr {$join + 0.15}] 0.5
+}
+
+# tap chains
+# Segments of a tap are joined in order of position, alternately over the top and under the
+# bottom, each tap on its own row. The end nearer its driver goes to the driver on metal4 and
+# the other end to the virtual ground.
+set vg_far [dict create p 0.0 n $right]
+foreach {name segments} $chain {
+    set side [string index $name 0]
+    set i [string index $name 1]
+    set row [expr {2 + 2 * $i + ($side eq "n")}]
+    set count [llength $segments]
+    set first [lindex $segments 0]
+    set final [lindex $segments end]
+    set xr [dict get $riser $name]
+    if {abs([lindex $first 0] * $pitch - $xr) > abs([lindex $final 0] * $pitch - $xr)} {
+        set segments [lreverse $segments]
+    }
+    for {set n 0} {$n + 1 < $count} {incr n} {
+        lassign [lindex $segments $n] k1 top1 bottom1
+        lassign [lindex $segments $n+1] k2 top2 bottom2
+        set x1 [expr {$k1 * $pitch}]
+        set x2 [expr {$k2 * $pitch}]
+        if {$n % 2 == 0} {
+            set y [row_y top $row]
+            stub $x1 $top1 $y
+            stub $x2 $top2 $y
+        } else {
+            set y [row_y bottom $row]
+            stub $x1 $bottom1 $y
+            stub $x2 $bottom2 $y
+        }
+        track metal2 $y $x1 $x2
+    }
+
+    # driver end
+    lassign [lindex $segments 0] k top bottom
+    set x [expr {$k * $pitch}]
+    set y [row_y bottom $row]
+    stub $x $bottom $y
+    track metal2 $y $x $x
+    via via2 $x $y
+    track metal3 $y $x $x
+    via via3 $x $y
+    track metal4 $y $x $xr
+    via via3 $xr $y
+
+    # virtual ground end
+    lassign [lindex $segments end] k top bottom
+    set x [expr {$k * $pitch}]
+    set vg_row [expr {$side eq "p" ? 0 : 1}]
+    stub $x $bottom [row_y bottom $vg_row]
+    if {$side eq "p"} {
+        dict set vg_far p [expr {max([dict get $vg_far p], $x)}]
+    } else {
+        dict set vg_far n [expr {min([dict get $vg_far n], $x)}]
+    }
+}
+track metal2 [row_y bottom 0] $join_p [dict get $vg_far p]
+track metal2 [row_y bottom 1] [dict get $vg_far n] $join_n
+
+# supply rails and ties
+set vss_y [expr {[row_y bottom 19] - 3.3}]
+set nmos_top [expr {$vss_y - 1.5}]
+set pmos_top [expr {$vss_y - 14.0}]
+set vref_y [expr {$pmos_top - 11.5}]
+set left -10.0
+set far [expr {$right + 10.0}]
+rect metal1 $left [expr {$vss_y - 1.0}] $far [expr {$vss_y + 1.0}]
+rect psd [expr {$left + 0.5}] [expr {$vss_y - 0.4}] [expr {$far - 0.5}] [expr {$vss_y + 0.4}]
+rect psc [expr {$left + 0.6}] [expr {$vss_y - 0.15}] [expr {$far - 0.6}] [expr {$vss_y + 0.15}]
+pin vss metal1 $left [expr {$vss_y - 1.0}] [expr {$left + 2.0}] [expr {$vss_y + 1.0}]
+foreach strap [list -3.0 [expr {$right + 3.0}]] {
+    rect metal1 [expr {$strap - 0.5}] [expr {$vss_y + 1.0}] [expr {$strap + 0.5}] [expr {$dummy_half + 0.6}]
+    rect psd [expr {$strap - 0.4}] [expr {$vss_y + 0.4}] [expr {$strap + 0.4}] [expr {$dummy_half + 0.4}]
+    rect psc [expr {$strap - 0.15}] [expr {$vss_y + 0.5}] [expr {$strap + 0.15}] [expr {$dummy_half + 0.3}]
+}
+rect nwell $left [expr {$vref_y - 1.5}] $far [expr {$pmos_top + 0.6}]
+rect metal1 $left [expr {$vref_y - 1.0}] $far [expr {$vref_y + 1.0}]
+rect nsd [expr {$left + 0.5}] [expr {$vref_y - 0.4}] [expr {$far - 0.5}] [expr {$vref_y + 0.4}]
+rect nsc [expr {$left + 0.6}] [expr {$vref_y - 0.15}] [expr {$far - 0.6}] [expr {$vref_y + 0.15}]
+pin vref metal1 $left [expr {$vref_y - 1.0}] [expr {$left + 2.0}] [expr {$vref_y + 1.0}]
+
+# one side of an inverter, fingers across x, gate contacts towards the other side
+# Returns the x of the drain columns and of the gates.
+proc mosfet {type xd fingers finger_width edge rail} {
+    if {$type eq "n"} {
+        lassign {ndiff ndc -1} diffusion contact toward
+        set far_edge [expr {$edge + $finger_width}]
+    } else {
+        lassign {pdiff pdc 1} diffusion contact toward
+        set far_edge [expr {$edge - $finger_width}]
+    }
+    set low [expr {min($edge, $far_edge)}]
+    set high [expr {max($edge, $far_edge)}]
+    set x0 [expr {$xd - $fingers * 0.255}]
+    rect $diffusion [expr {$x0 - 0.15}] $low [expr {$x0 + $fingers * 0.51 + 0.15}] $high
+    set gates {}
+    set drains {}
+    for {set j 0} {$j <= $fingers} {incr j} {
+        set x [expr {$x0 + $j * 0.51}]
+        rect $contact [expr {$x - 0.08}] [expr {$low + 0.07}] [expr {$x + 0.08}] [expr {$high - 0.07}]
+        rect metal1 [expr {$x - 0.13}] [expr {$low + 0.07}] [expr {$x + 0.13}] [expr {$high - 0.07}]
+        if {$j % 2 == 0} {
+            set from [expr {$type eq "n" ? $high - 0.07 : $low + 0.07}]
+            rect metal1 [expr {$x - 0.13}] [expr {min($from, $rail)}] [expr {$x + 0.13}] [expr {max($from, $rail)}]
+        } else {
+            set y [expr {$edge - $toward * 0.25}]
+            via via1 $x $y
+            lappend drains $x
+        }
+        if {$j < $fingers} {
+            set g [expr {$x + 0.255}]
+            set landing [expr {$edge + $toward * 0.25}]
+            set outer [expr {$far_edge - $toward * 0.18}]
+            rect poly [expr {$g - 0.065}] [expr {min($landing, $outer)}] [expr {$g + 0.065}] [expr {max($landing, $outer)}]
+            rect poly [expr {$g - 0.15}] [expr {$landing - 0.15}] [expr {$g + 0.15}] [expr {$landing + 0.15}]
+            rect pc [expr {$g - 0.08}] [expr {$landing - 0.08}] [expr {$g + 0.08}] [expr {$landing + 0.08}]
+            lappend gates $g
+        }
+    }
+    return [list $drains $gates]
+}
+
+# tap drivers
+set nmos_width {4.5 7 10 12 12 10 7 4.5}
+set nmos_fingers {1 1 1 2 2 1 1 1}
+set pmos_width {30 47 67 80 80 67 47 30}
+set pmos_fingers {4 5 8 8 8 8 5 4}
+foreach driver $drivers {
+    lassign $driver side i xd
+    set wn [expr {[lindex $nmos_width $i] / [lindex $nmos_fingers $i]}]
+    set wp [expr {[lindex $pmos_width $i] / double([lindex $pmos_fingers $i])}]
+    set nmos_bottom [expr {$nmos_top - $wn}]
+    lassign [mosfet n $xd [lindex $nmos_fingers $i] $wn $nmos_bottom $vss_y] n_drains n_gates
+    lassign [mosfet p $xd [lindex $pmos_fingers $i] $wp $pmos_top $vref_y] p_drains p_gates
+    set gates [concat $n_gates $p_gates]
+    set gate_left [expr {[tcl::mathfunc::min {*}$gates] - 0.13}]
+    set gate_right [expr {[tcl::mathfunc::max {*}$gates] + 0.13}]
+    rect metal1 $gate_left [expr {$pmos_top + 0.17}] $gate_right [expr {$nmos_bottom - 0.17}]
+    pin g$side$i metal1 $gate_left [expr {$pmos_top + 0.17}] $gate_right [expr {$nmos_bottom - 0.17}]
+
+    set middle [expr {($nmos_bottom + $pmos_top) / 2}]
+    foreach x $n_drains {
+        rect metal2 [expr {$x - 0.13}] [expr {$middle - 0.15}] [expr {$x + 0.13}] [expr {$nmos_bottom + 0.45}]
+    }
+    foreach x $p_drains {
+        rect metal2 [expr {$x - 0.13}] [expr {$pmos_top - 0.45}] [expr {$x + 0.13}] [expr {$middle + 0.15}]
+    }
+    set xr [dict get $riser $side$i]
+    set drain_left [tcl::mathfunc::min {*}$n_drains {*}$p_drains]
+    rect metal2 [expr {$drain_left - 0.13}] [expr {$middle - 0.15}] [expr {$xr + 0.25}] [expr {$middle + 0.15}]
+    via via2 $xr $middle
+    set row [expr {2 + 2 * $i + ($side eq "n")}]
+    rect metal3 [expr {$xr - 0.15}] [expr {$middle - 0.2}] [expr {$xr + 0.15}] [expr {[row_y bottom $row] + 0.2}]
+}
+
+select top cell
+puts "tap_array: [llength $columns] columns, [expr {[llength $columns] + 2}] resistors, bounding box [box values]"
+file mkdir [file dirname $gds_out]
+gds write $gds_out
+quit -noprompt
