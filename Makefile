@@ -1,6 +1,8 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/gotfir.toml
 CELLS := ota int_cap strongarm tap_array comp_sum bias
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -8,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 VIN ?= 0.25
 PD ?= 0
 
-.PHONY: all netlist taps typ typ-arguments corners mc layout model datasheet check test signoff clean
+.PHONY: all netlist taps typ typ-arguments corners mc layout rules model datasheet check test signoff clean
 .DELETE_ON_ERROR:
 .PRECIOUS: xschem/%.sch
 
@@ -41,6 +43,26 @@ build/sequencer.spice: build/sequencer.v scripts/spice_netlist.tcl
 
 netlist: $(NETLISTS) build/sequencer.spice
 
+# tap array layout
+# Magic exits 0 after an error in its script, so the GDS is removed first and must exist after.
+build/layout/tap_array.gds: layout/tap_array.tcl cells/taps.tcl scripts/extblock.py
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tap_array.tcl < /dev/null > build/layout/magic.log 2>&1
+	@! grep -m1 -B2 '^Error' build/layout/magic.log
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout/magic.log)"; exit 1; }
+	@grep '^tap_array:' build/layout/magic.log
+	$(KLAYOUT_PYTHON) scripts/extblock.py $@
+
+rules: build/layout/tap_array.gds
+	$(KLAYOUT_PYTHON) scripts/rules.py build/layout/tap_array.gds
+
+layout: build/layout/tap_array.gds build/xschem/tap_array.spice rules
+	signoff run signoff/tap_array.toml --only drc,lvs,pex
+
+doc/tap_array_layout.png: build/layout/tap_array.gds scripts/layout_png.py
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@
+
 # designer runs
 typ-arguments:
 	@[[ "$(VIN)" =~ ^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$$ ]] || { echo "make typ: VIN=$(VIN) is not a number"; exit 2; }
@@ -61,7 +83,7 @@ corners: netlist
 mc: netlist
 	signoff sim $(CONFIG) psrr
 
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet; signoff/pending lists it"; exit 2
 
 # the test command
@@ -69,12 +91,12 @@ test: build/sequencer.v
 	$(PYTHON) -m pytest -q tests
 	tclsh tests/sequencer/run.tcl
 
-signoff: netlist
+signoff: netlist build/layout/tap_array.gds
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || status=1; \
 	done; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-check: netlist test signoff
+check: netlist test layout signoff
 
 clean:
 	rm -rf build

@@ -75,6 +75,9 @@ proc track {layer y x1 x2} {
 set slots {}
 foreach i {0 1 2 3 4 5 6 7} {
     set count [expr {[lindex $tap_segments $i] / 2}]
+    if {2 * $count != [lindex $tap_segments $i]} {
+        error "tap $i has [lindex $tap_segments $i] segments, and the mirrored order needs an even count"
+    }
     for {set j 0} {$j < $count} {incr j} {
         lappend slots [list [expr {($j + 0.5) / $count + 0.001 * $i}] $i $j]
     }
