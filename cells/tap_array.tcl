@@ -13,7 +13,8 @@ pins {inp in} {inn in} {vgp inout} {vgn inout} {*}$gates {vref inout} {vss inout
 set nmos_width {4.5u 7u 10u 12u 12u 10u 7u 4.5u}
 set nmos_fingers {1 1 1 2 2 1 1 1}
 set pmos_width {30u 47u 67u 80u 80u 67u 47u 30u}
-set pmos_fingers {4 6 8 8 8 8 6 4}
+# 47u in five fingers, so that each finger is on the 5 nm grid
+set pmos_fingers {4 5 8 8 8 8 5 4}
 foreach side {p n} {
     foreach i {0 1 2 3 4 5 6 7} {
         set ohms [lindex $tap_ohms $i]

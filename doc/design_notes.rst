@@ -190,3 +190,92 @@ at about five iterations a point. The CPU budget of the plan (20 minutes for the
 is met only at typical and reltol 1e-3. Next to try: find the device that fails to converge on
 the edge (a run to just before it with every node saved), and the largest step at the clock
 edges.
+
+Tap array layout
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Eight equal segments a tap gave columns from 135 to 358 um long, too ragged to place
+       in one row pitch.
+     - The tap resistances span 140 to 371 kOhm.
+     - Segment counts of 16, 10, 8 and 6 (taps 0 to 3, mirrored), every segment near 24 kOhm,
+       so the columns are 160 to 185 um long and Rin fits as two stacked 96 um segments.
+   * - Taps with an odd segment count could not be centred.
+     - A mirrored column order gives each tap one segment on either side, which needs an even
+       count.
+     - Every count is even, and the layout script stops on an odd one.
+   * - A segment drawn about its centre could end off the 5 nm grid.
+     - taps.py put lengths on 5 nm.
+     - rppd lengths on 10 nm. The realized weights moved by at most 2e-5 of their value.
+   * - Magic's rppd generator could not place segments.
+     - sg13g2::res_draw resets the box to the origin before it draws.
+     - The script paints each segment itself (pres body, poly heads, poly contacts of one row
+       with 'bar 0' implied), which Magic extracts as rppd with the drawn l and w.
+   * - The kit's deck saw no EXTBlock over the resistors.
+     - Magic writes rppd without EXTBlock (111/0).
+     - scripts/extblock.py adds it over each resistor's poly, 0.2 um larger.
+   * - The 47 um pull-up in six fingers was 7.833 um a finger, off the grid.
+     - 47/6.
+     - Five fingers of 9.4 um, in the description and the layout.
+   * - A Tcl error in the layout script still ended Magic with status 0.
+     - Magic's batch mode reports the error and quits normally.
+     - make removes the GDS first, fails when it is missing or when the log holds an error.
+
+The array holds 166 columns at a pitch of 3 um: two dummy columns at each end, tied to vss
+and to substrate ties along both sides, 160 tap columns, and the two Rin columns at the centre.
+Rin p is the lower segment of the left centre column and the upper segment of the right one,
+and Rin n the other two, so both share the centroid of the array in x and y. The taps are
+ordered by spreading each tap's half of its segments evenly over one half of the array, p and n
+of a tap side by side, and the other half is the mirror, so every tap has its centroid on the
+centre. Each tap is joined in order of position, alternately above and below the array, on a
+Metal2 row of its own. The end nearer its driver reaches the driver on Metal4 and Metal3, and
+the other end reaches the virtual-ground row of its side. The 16 drivers stand in a row below
+the array between the vss rail (with its substrate tie) and the vref rail (with its n-well
+tie).
+
+The figures below come from the extracted array (Magic, capacitance only) unless said
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 25 30
+
+   * - Figure
+     - Value
+     - Run
+   * - Area (515.0 x 259.3 um)
+     - 133,540 um2
+     - signoff run signoff/tap_array.toml
+   * - DRC errors, kit deck (antenna and density rules not run)
+     - 0
+     - signoff run signoff/tap_array.toml
+   * - LVS
+     - unique match
+     - signoff run signoff/tap_array.toml
+   * - Devices extracted
+     - 168 rppd (4 of them dummies), 32 drivers in 120 fingers, 2724 capacitors
+     - signoff extract signoff/tap_array.toml
+   * - Worst tap weight error, typical, slow_cold, fast_hot
+     - 0.026%, 0.042%, 0.030%
+     - tap_weights in signoff run signoff/tap_array.toml
+   * - Tap weight sum error, typical, slow_cold, fast_hot
+     - 0.020%, 0.044%, 0.032%
+     - signoff sim signoff/gotfir.toml tap_weights
+   * - Rin, typical, slow_cold, fast_hot
+     - 24.93, 27.15, 22.69 kOhm
+     - signoff sim signoff/gotfir.toml tap_weights
+   * - Largest distance from N+ active to a substrate tie (LU.b, 20 um)
+     - 11.10 um
+     - scripts/rules.py in make layout
+   * - Space beside wide Metal1 over a run above 1 um (M1.e, 0.22 um)
+     - 5.17 um
+     - scripts/rules.py in make layout
+   * - Planted fault tap_segment_left_out, worst tap weight error
+     - 14.23 to 14.28%
+     - faults in signoff run signoff/tap_array.toml

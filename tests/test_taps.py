@@ -120,3 +120,13 @@ def test_command_without_outputs_fails():
     script = Path(__file__).resolve().parent.parent / "scripts" / "taps.py"
     done = subprocess.run([sys.executable, script], capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def test_segments_suit_the_mirrored_array():
+    design = taps.design()
+    assert all(count % 2 == 0 for count in taps.TAP_SEGMENTS)
+    segment_ohms = [ohms / count for ohms, count in zip(design["taps"], taps.TAP_SEGMENTS)]
+    assert min(segment_ohms) > 20e3 and max(segment_ohms) < 25e3
+    # drawn about their centres, both ends of every segment stay on the 5 nm grid
+    for length in design["tap_lengths"] + [design["rin_length"]]:
+        assert round(length / 10e-9) * 10e-9 == pytest.approx(length, abs=1e-12)

@@ -25,10 +25,12 @@ and a wake-up sequencer raises `valid` once the loop has settled.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the `signoff run` of the
-CI run of commit 0bdaaab, at the corners of the specification: typical (tt, 1.2 V, 27 C),
-slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives).
-signoff writes the same table to build/signoff/gotfir/spec/table.md.
+The figures below are from the `signoff run` of the CI run of commit 0bdaaab, at the corners of
+the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and
+fast_hot (ff, 1.32 V, 85 C, bcs passives). They are from the schematic, except the two tap rows,
+which are from the extracted tap array (Magic, capacitance only) in `signoff sim` runs of
+tap_weights at each corner. Every bench that holds the tap array now simulates its extracted
+netlist. signoff writes the same table to build/signoff/gotfir/spec/table.md.
 
 | Row of the specification | Limit | Worst figure | Where | Bench |
 |---|---|---|---|---|
@@ -45,8 +47,8 @@ signoff writes the same table to build/signoff/gotfir/spec/table.md.
 | bias start-up to within 5% | 1.5 us or less | 0.11 us | fast_hot | bias_start |
 | power-down current at 85 C | 2 uA or less | 0.87 uA | fast_hot | powerdown |
 | decisions lost by the quantizer and chain (own row) | 0 | 0 | every corner | quantizer |
-| worst tap weight error (own row) | 0.5% or less | 0.042% | slow_cold | tap_weights |
-| tap weight sum error (own row) | 0.2% or less | 0.042% | slow_cold | tap_weights |
+| worst tap weight error (own row) | 0.5% or less | 0.042% (extracted) | slow_cold | tap_weights |
+| tap weight sum error (own row) | 0.2% or less | 0.044% (extracted) | slow_cold | tap_weights |
 
 The wake-up run does not complete at slow_cold and fast_hot yet: ngspice stops with 'timestep
 too small' on a clock edge there, so the wake and recovered rows have figures at typical only
@@ -61,8 +63,9 @@ Rows that are not met or not built are listed in signoff/pending, which CI print
 
 ## Set-up
 
-The kit is read from `$PDK_ROOT/ihp-sg13g2`. ngspice, xschem, Yosys, Icarus Verilog and the
-sign-off command `signoff` must be on the PATH, and Python 3 needs numpy and pytest.
+The kit is read from `$PDK_ROOT/ihp-sg13g2`. ngspice, xschem, Magic, Yosys, Icarus Verilog and
+the sign-off command `signoff` must be on the PATH, and Python 3 needs numpy, pytest and the
+klayout module (the Makefile's KLAYOUT_PYTHON names another interpreter that has it).
 
 ```
 make typ VIN=0.25 PD=0     # whole modulator at typical, prints the density of ones and the supply current
@@ -74,7 +77,41 @@ as 0 or 1; with PD=1 it runs the power-down bench at typical instead. A value th
 number or lies out of range stops with an error before any simulation starts. `make corners`
 runs every bench at every corner, `make mc` runs the 50-sample mismatch set of the supply
 rejection, `make netlist` writes every netlist under build/, and `make clean` removes build/.
-`make layout`, `make model` and `make datasheet` are not built yet and say so.
+`make layout` draws the tap array (see Layout), and `make model` and `make datasheet` are not
+built yet and say so.
+
+## Layout
+
+The tap array is drawn by layout/tap_array.tcl, a Magic script that reads the resistor lengths
+and segment counts from cells/taps.tcl, and scripts/extblock.py then adds the EXTBlock layer
+that Magic leaves out of rppd. It holds Rin and the 16 main taps as 168 rppd columns of 2 um at
+a pitch of 3 um, interdigitated in a common-centroid order between two dummy columns at each
+end, and the 16 drivers in a row below them between the vss and vref rails. It measures
+515.0 x 259.3 um (133,540 um2, from `signoff run signoff/tap_array.toml` on the extracted
+layout).
+
+![tap array](doc/tap_array_layout.png)
+
+```
+make layout                    # GDS in build/layout, own rule script, then DRC, LVS and extraction
+make doc/tap_array_layout.png  # the picture above, drawn from the GDS
+signoff run signoff/tap_array.toml
+```
+
+signoff checks the array with the kit's DRC deck (antenna and density rules are not run), netgen
+LVS, and its weight row on the extracted netlist. scripts/rules.py measures two rules of the kit
+on the same GDS: the largest distance from N+ active outside an n-well to a substrate tie
+(LU.b, 20 um) and the space beside wide metal (M1.e, Mn.e, M1.f and Mn.f, TM2.bR). It prints the
+worst figure and the violations of each and fails on any violation.
+
+| Figure (extracted array) | Value |
+|---|---|
+| DRC errors | 0 |
+| LVS | unique match |
+| worst tap weight error, typical, slow_cold, fast_hot | 0.026%, 0.042%, 0.030% |
+| tap weight sum error, typical, slow_cold, fast_hot | 0.020%, 0.044%, 0.032% |
+| largest distance from N+ active to a substrate tie | 11.10 um |
+| space beside wide Metal1 over a run above 1 um | 5.17 um |
 
 ## Sign-off
 
@@ -96,11 +133,12 @@ command that writes its own decks.
 | xschem/ | leaf schematics, generated from cells/ by scripts/mksch.tcl |
 | spice/ | hand-written levels above the leaves (integrator, quantizer, fir_dac, clocking, gotfir) and taps.spice (generated by scripts/taps.py) |
 | rtl/ | the wake-up sequencer in SystemVerilog |
-| scripts/ | the tap script, the DC estimator, the schematic writer, synthesis and the SPICE converter of the sequencer |
+| layout/ | the Magic script that draws the tap array |
+| scripts/ | the tap script, the DC estimator, the schematic writer, synthesis, the SPICE converter of the sequencer, the EXTBlock step, the own rule script and the layout picture |
 | benches/ | ngspice decks, the psrr command and the recovery of whole-modulator figures |
 | tests/ | unit tests, test inputs in tests/cases, planted faults in tests/faults, the Icarus test of the sequencer |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and the picture of the tap array layout |
 
 ## CPU time
 
