@@ -226,6 +226,16 @@ Tap array layout
    * - A Tcl error in the layout script still ended Magic with status 0.
      - Magic's batch mode reports the error and quits normally.
      - make removes the GDS first, fails when it is missing or when the log holds an error.
+   * - With the extracted array, the wake-up run at typical had not finished when its
+       30 minute time-out ended it (signoff sim, wakeup, typical). The schematic run took
+       18.0 minutes in CI.
+     - Magic's capacitance extraction keeps each rppd body as a net joined to the rest only by
+       capacitors (168 nets, about 42 fF each to the substrate). In a 5 us cut of the same deck
+       these floating nets held the transient to steps of about 50 ps, and it had reached only
+       1.29 us after about 4 minutes.
+     - rshunt = 1e12 in the [spice] options of signoff/gotfir.toml, which gives every node
+       1 TOhm to ground. It raised the power-down current at fast_hot by 1 nA (0.8669 to
+       0.8679 uA, powerdown bench).
 
 The array holds 166 columns at a pitch of 3 um: two dummy columns at each end, tied to vss
 and to substrate ties along both sides, 160 tap columns, and the two Rin columns at the centre.
@@ -238,6 +248,32 @@ Metal2 row of its own. The end nearer its driver reaches the driver on Metal4 an
 the other end reaches the virtual-ground row of its side. The 16 drivers stand in a row below
 the array between the vss rail (with its substrate tie) and the vref rail (with its n-well
 tie).
+
+The extracted array slows every transient that holds it. The 5 us cut of the wake-up deck at
+typical, run alone with one thread on a machine shared with other work (load average 5 to 13 on
+8 cores), took:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Tap array in the deck
+     - Wall time
+   * - schematic
+     - 150 s
+   * - extracted, capacitors left out
+     - 187 s
+   * - extracted, body nets moved onto vss
+     - 233 s
+   * - extracted, each body's capacitors split onto its two terminals
+     - 240 s
+   * - extracted as signoff gives it, with rshunt = 1e12
+     - 218 s
+   * - extracted as signoff gives it
+     - 1.29 us reached after about 4 minutes, then ended
+
+The extra devices (each driver finger is its own device, 120 in place of 32, and 168 rppd in
+place of 164) account for about a quarter and the capacitors for about another quarter.
 
 The figures below come from the extracted array (Magic, capacitance only) unless said
 otherwise.
