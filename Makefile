@@ -45,7 +45,7 @@ netlist: $(NETLISTS) build/sequencer.spice
 
 # tap array layout
 # Magic exits 0 after an error in its script, so the GDS is removed first and must exist after.
-build/layout/tap_array.gds: layout/tap_array.tcl cells/taps.tcl scripts/extblock.py
+build/layout/tap_array.gds: layout/tap_array.tcl cells/tap_array.tcl cells/taps.tcl scripts/extblock.py
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tap_array.tcl < /dev/null > build/layout/magic.log 2>&1

@@ -2,8 +2,18 @@
 # Run from the project's root. Writes build/layout/tap_array.gds without EXTBlock, which
 # scripts/extblock.py adds.
 
-source cells/taps.tcl
-set gds_out [expr {[info exists env(TAP_ARRAY_GDS)] ? $env(TAP_ARRAY_GDS) : "build/layout/tap_array.gds"}]
+set gds_out build/layout/tap_array.gds
+
+# driver sizes from the cell description, whose resistors are drawn below
+proc pins {args} {}
+proc rppd {args} {}
+proc nmos {name nets params reason} {
+    dict set ::sizes $name $params
+}
+proc pmos {name nets params reason} {
+    dict set ::sizes $name $params
+}
+source cells/tap_array.tcl
 
 proc um {value} {
     return [string map {u ""} $value]
@@ -296,18 +306,23 @@ proc mosfet {type xd fingers finger_width edge rail} {
     return [list $drains $gates]
 }
 
+# width of one finger, and the fingers
+proc fingers {name} {
+    foreach param [dict get $::sizes $name] {
+        lassign [split $param =] key value
+        set $key $value
+    }
+    return [list [expr {[um $w] / double($ng)}] $ng]
+}
+
 # tap drivers
-set nmos_width {4.5 7 10 12 12 10 7 4.5}
-set nmos_fingers {1 1 1 2 2 1 1 1}
-set pmos_width {30 47 67 80 80 67 47 30}
-set pmos_fingers {4 5 8 8 8 8 5 4}
 foreach driver $drivers {
     lassign $driver side i xd
-    set wn [expr {[lindex $nmos_width $i] / [lindex $nmos_fingers $i]}]
-    set wp [expr {[lindex $pmos_width $i] / double([lindex $pmos_fingers $i])}]
+    lassign [fingers MN$side$i] wn nn
+    lassign [fingers MP$side$i] wp np
     set nmos_bottom [expr {$nmos_top - $wn}]
-    lassign [mosfet n $xd [lindex $nmos_fingers $i] $wn $nmos_bottom $vss_y] n_drains n_gates
-    lassign [mosfet p $xd [lindex $pmos_fingers $i] $wp $pmos_top $vref_y] p_drains p_gates
+    lassign [mosfet n $xd $nn $wn $nmos_bottom $vss_y] n_drains n_gates
+    lassign [mosfet p $xd $np $wp $pmos_top $vref_y] p_drains p_gates
     set gates [concat $n_gates $p_gates]
     set gate_left [expr {[tcl::mathfunc::min {*}$gates] - 0.13}]
     set gate_right [expr {[tcl::mathfunc::max {*}$gates] + 0.13}]
