@@ -236,6 +236,14 @@ Tap array layout
      - rshunt = 1e12 in the [spice] options of signoff/gotfir.toml, which gives every node
        1 TOhm to ground. It raised the power-down current at fast_hot by 1 nA (0.8669 to
        0.8679 uA, powerdown bench).
+   * - Since the re-segmentation, the wake-up run at typical stops with 'timestep too small':
+       at 17.0 us (node vcm) on the schematic as before, at 15.6 us (node inp) on the
+       schematic with rshunt, and at 24.8 us (node vcm) on the extracted array with rshunt
+       (signoff sim, wakeup, typical, with and without --schematic).
+     - Not found. It is the clock-edge failure seen at slow_cold and fast_hot, which moves with
+       any change of the circuit, and the new segments moved the realized weights, the
+       compensation resistors and the wire loads slightly.
+     - None yet. The wake, recovered and active power rows stand in signoff/pending.
 
 The array holds 166 columns at a pitch of 3 um: two dummy columns at each end, tied to vss
 and to substrate ties along both sides, 160 tap columns, and the two Rin columns at the centre.

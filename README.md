@@ -52,7 +52,9 @@ netlist. signoff writes the same table to build/signoff/gotfir/spec/table.md.
 
 The wake-up run does not complete at slow_cold and fast_hot yet: ngspice stops with 'timestep
 too small' on a clock edge there, so the wake and recovered rows have figures at typical only
-and stand in signoff/pending. The design notes record each attempt.
+and stand in signoff/pending. The design notes record each attempt. Since the tap array was
+re-segmented for drawing, the run stops the same way at typical too, on the schematic and on the
+extracted array, so the wake, recovered and active power rows stand in signoff/pending.
 
 In power-down each input draws 16.4 uA at typical and 20.1 uA at fast_hot from its source,
 through the parked taps and the feedforward resistors (powerdown bench, 85 C). That current is
