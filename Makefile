@@ -1,6 +1,8 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/gotfir.toml
 CROSSINGS := signoff/crossings/crossings.toml
 CELLS := ota int_cap strongarm tap_array comp_sum bias
@@ -12,7 +14,7 @@ PD ?= 0
 JOBS ?=
 SIM = signoff sim $(if $(JOBS),-j $(JOBS))
 
-.PHONY: all netlist taps typ typ-arguments corners mc psrr-zeros crossings levels swing swing-slow_cold swing-fast_hot layout model datasheet figures check test signoff clean
+.PHONY: all netlist taps typ typ-arguments corners mc psrr-zeros crossings levels swing swing-slow_cold swing-fast_hot layout rules model datasheet figures check test signoff clean
 .DELETE_ON_ERROR:
 .PRECIOUS: xschem/%.sch
 
@@ -62,6 +64,26 @@ build/sequencer.spice: build/sequencer.v scripts/spice_netlist.tcl
 
 netlist: $(NETLISTS) build/sequencer.spice benches/clock.sp
 
+# tap array layout
+# Magic exits 0 after an error in its script, so the GDS is removed first and must exist after.
+build/layout/tap_array.gds: layout/tap_array.tcl cells/tap_array.tcl cells/taps.tcl scripts/extblock.py
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tap_array.tcl < /dev/null > build/layout/magic.log 2>&1
+	@! grep -m1 -B2 '^Error' build/layout/magic.log
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout/magic.log)"; exit 1; }
+	@grep '^tap_array:' build/layout/magic.log
+	$(KLAYOUT_PYTHON) scripts/extblock.py $@
+
+rules: build/layout/tap_array.gds
+	$(KLAYOUT_PYTHON) scripts/rules.py build/layout/tap_array.gds
+
+layout: build/layout/tap_array.gds build/xschem/tap_array.spice rules
+	signoff run signoff/tap_array.toml --only drc,lvs,pex
+
+doc/tap_array_layout.png: build/layout/tap_array.gds scripts/layout_png.py
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@
+
 # designer runs
 typ-arguments:
 	@[[ "$(VIN)" =~ ^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$$ ]] || { echo "make typ: VIN=$(VIN) is not a number"; exit 2; }
@@ -108,7 +130,7 @@ swing-fast_hot: netlist
 	$(SIM) --out build/signoff/$@ $(CONFIG) wakeup --corner fast_hot --at vin_fs=-0.8 \
 	    | grep -E '^(wakeup|row|Not)'
 
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet; signoff/pending lists it"; exit 2
 
 # the test command
@@ -116,12 +138,12 @@ test: build/sequencer.v
 	$(PYTHON) -m pytest -q tests
 	tclsh tests/sequencer/run.tcl
 
-signoff: netlist
+signoff: netlist build/layout/tap_array.gds
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || status=1; \
 	done; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-check: netlist test signoff
+check: netlist test layout signoff
 
 clean:
 	rm -rf build

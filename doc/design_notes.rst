@@ -575,3 +575,136 @@ bandwidth at slow_cold on nominal devices, -2.08 MHz at slow_cold over 50 sample
 above), 1.41 MHz at fast_hot_wcs over 50 samples, and 7.5 degrees of phase margin at
 slow_cold_bcs over 50 samples. The DC run of the whole modulator at +0.8 FS at slow_cold, which
 the design review asks for among the crossing runs, has not been run.
+
+Tap array layout
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Eight equal segments a tap gave columns from 135 to 358 um long, too ragged to place
+       in one row pitch.
+     - The tap resistances span 140 to 371 kOhm.
+     - Segment counts of 16, 10, 8 and 6 (taps 0 to 3, mirrored), every segment near 24 kOhm,
+       so the columns are 160 to 185 um long and Rin fits as two stacked 96 um segments.
+   * - Taps with an odd segment count could not be centred.
+     - A mirrored column order gives each tap one segment on either side, which needs an even
+       count.
+     - Every count is even, and the layout script stops on an odd one.
+   * - A segment drawn about its centre could end off the 5 nm grid.
+     - taps.py put lengths on 5 nm.
+     - rppd lengths on 10 nm. The realized weights moved by at most 2e-5 of their value.
+   * - Magic's rppd generator could not place segments.
+     - sg13g2::res_draw resets the box to the origin before it draws.
+     - The script paints each segment itself (pres body, poly heads, poly contacts of one row
+       with 'bar 0' implied), which Magic extracts as rppd with the drawn l and w.
+   * - The kit's deck saw no EXTBlock over the resistors.
+     - Magic writes rppd without EXTBlock (111/0).
+     - scripts/extblock.py adds it over each resistor's poly, 0.2 um larger.
+   * - The 47 um pull-up in six fingers was 7.833 um a finger, off the grid.
+     - 47/6.
+     - Five fingers of 9.4 um, in the description and the layout.
+   * - A Tcl error in the layout script still ended Magic with status 0.
+     - Magic's batch mode reports the error and quits normally.
+     - make removes the GDS first, fails when it is missing or when the log holds an error.
+   * - With the extracted array, the wake-up run at typical had not finished when its
+       30 minute time-out ended it (signoff sim, wakeup, typical). The schematic run took
+       18.0 minutes in CI.
+     - Magic's capacitance extraction keeps each rppd body as a net joined to the rest only by
+       capacitors (168 nets, about 42 fF each to the substrate). In a 5 us cut of the same deck
+       these floating nets held the transient to steps of about 50 ps, and it had reached only
+       1.29 us after about 4 minutes.
+     - rshunt = 1e12 in the [spice] options of signoff/gotfir.toml, which gives every node
+       1 TOhm to ground. It raised the power-down current at fast_hot by 1 nA (0.8669 to
+       0.8679 uA, powerdown bench).
+   * - Since the re-segmentation, the wake-up run at typical stops with 'timestep too small':
+       at 17.0 us (node vcm) on the schematic as before, at 15.6 us (node inp) on the
+       schematic with rshunt, and at 24.8 us (node vcm) on the extracted array with rshunt
+       (signoff sim, wakeup, typical, with and without --schematic).
+     - Not found. It is the clock-edge failure seen at slow_cold and fast_hot, which moves with
+       any change of the circuit, and the new segments moved the realized weights, the
+       compensation resistors and the wire loads slightly.
+     - None yet. The wake, recovered and active power rows stand in signoff/pending.
+
+The array holds 166 columns at a pitch of 3 um: two dummy columns at each end, tied to vss
+and to substrate ties along both sides, 160 tap columns, and the two Rin columns at the centre.
+Rin p is the lower segment of the left centre column and the upper segment of the right one,
+and Rin n the other two, so both share the centroid of the array in x and y. The taps are
+ordered by spreading each tap's half of its segments evenly over one half of the array, p and n
+of a tap side by side, and the other half is the mirror, so every tap has its centroid on the
+centre. Each tap is joined in order of position, alternately above and below the array, on a
+Metal2 row of its own. The end nearer its driver reaches the driver on Metal4 and Metal3, and
+the other end reaches the virtual-ground row of its side. The 16 drivers stand in a row below
+the array between the vss rail (with its substrate tie) and the vref rail (with its n-well
+tie).
+
+The extracted array slows every transient that holds it. The 5 us cut of the wake-up deck at
+typical, run alone with one thread on a machine shared with other work (load average 5 to 13 on
+8 cores), took:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Tap array in the deck
+     - Wall time
+   * - schematic
+     - 150 s
+   * - extracted, capacitors left out
+     - 187 s
+   * - extracted, body nets moved onto vss
+     - 233 s
+   * - extracted, each body's capacitors split onto its two terminals
+     - 240 s
+   * - extracted as signoff gives it, with rshunt = 1e12
+     - 218 s
+   * - extracted as signoff gives it
+     - 1.29 us reached after about 4 minutes, then ended
+
+The extra devices (each driver finger is its own device, 120 in place of 32, and 168 rppd in
+place of 164) account for about a quarter and the capacitors for about another quarter.
+
+The figures below come from the extracted array (Magic, capacitance only) unless said
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 25 30
+
+   * - Figure
+     - Value
+     - Run
+   * - Area (515.0 x 259.3 um)
+     - 133,540 um2
+     - signoff run signoff/tap_array.toml
+   * - DRC errors, kit deck (antenna and density rules not run)
+     - 0
+     - signoff run signoff/tap_array.toml
+   * - LVS
+     - unique match
+     - signoff run signoff/tap_array.toml
+   * - Devices extracted
+     - 168 rppd (4 of them dummies), 32 drivers in 120 fingers, 2724 capacitors
+     - signoff extract signoff/tap_array.toml
+   * - Worst tap weight error, typical, slow_cold, fast_hot
+     - 0.026%, 0.042%, 0.030%
+     - tap_weights in signoff run signoff/tap_array.toml
+   * - Tap weight sum error, typical, slow_cold, fast_hot
+     - 0.020%, 0.044%, 0.032%
+     - signoff sim signoff/gotfir.toml tap_weights
+   * - Rin, typical, slow_cold, fast_hot
+     - 24.93, 27.15, 22.69 kOhm
+     - signoff sim signoff/gotfir.toml tap_weights
+   * - Largest distance from N+ active to a substrate tie (LU.b, 20 um)
+     - 11.10 um
+     - scripts/rules.py in make layout
+   * - Space beside wide Metal1 over a run above 1 um (M1.e, 0.22 um)
+     - 5.17 um
+     - scripts/rules.py in make layout
+   * - Planted fault tap_segment_left_out, worst tap weight error
+     - 14.23 to 14.28%
+     - faults in signoff run signoff/tap_array.toml
