@@ -1,9 +1,6 @@
 * whole modulator from power-down release, shared by the wakeup and typical benches
 .include ../spice/gotfir.spice
-* 1 TOhm from every node: at ss and -40 C the leakage of stacked standard-cell nodes falls below
-* the solver's pivot threshold, and its ordering then fills in seven times and runs five times
-* slower
-.options method=gear reltol=1e-3 rshunt=1e12
+.options method=gear reltol=1e-3
 .param period=100n edge=0.2n release=205n
 .param vin_p={vcm + vin_fs * vref / 2} vin_n={vcm - vin_fs * vref / 2}
 .csparam vin_fs={vin_fs}
