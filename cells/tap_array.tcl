@@ -29,12 +29,14 @@ foreach side {p n} {
 
 # input resistors
 foreach side {p n} {
-    set from in$side
-    for {set segment 1} {$segment <= $rin_segments} {incr segment} {
-        set to [expr {$segment == $rin_segments ? "vg$side" : "rin$side$segment"}]
-        rppd RIN$side$segment [list p $from m $to] [list w=$rppd_width l=$rin_length] \
-            "rin of 25 kohm in $rin_segments equal segments"
-        set from $to
+    for {set string 1} {$string <= $rin_strings} {incr string} {
+        set from in$side
+        for {set segment 1} {$segment <= $rin_segments} {incr segment} {
+            set to [expr {$segment == $rin_segments ? "vg$side" : "rin$side${string}_$segment"}]
+            rppd RIN$side${string}_$segment [list p $from m $to] [list w=$rppd_width l=$rin_length] \
+                "rin of 25 kohm in $rin_strings parallel strings of $rin_segments, area set by the mismatch of the tap sum"
+            set from $to
+        }
     }
 }
 

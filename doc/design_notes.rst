@@ -422,17 +422,17 @@ samples at each corner (schematic). The all-zeros line is from make psrr-zeros.
      - 0.76% FS or less
      - met
    * - tap_weight_error
-     - 0.262% (44)
-     - 0.274% (44)
-     - 0.265% (44)
+     - 0.175% (28)
+     - 0.201% (28)
+     - 0.199% (28)
      - 0.5% or less
      - met
    * - tap_sum_error
-     - 0.214% (27)
-     - 0.241% (27)
-     - 0.228% (27)
+     - 0.138% (28)
+     - 0.159% (28)
+     - 0.155% (28)
      - 0.2% or less
-     - missed in 3, 4 and 3 samples
+     - met
    * - OTA unity-gain bandwidth
      - 35.64 MHz (20)
      - 27.92 MHz (20)
@@ -455,12 +455,59 @@ samples at each corner (schematic). The all-zeros line is from make psrr-zeros.
 The sample of the worst figure is given in parentheses. Over the samples the servo of the loop
 benches held the outputs within 1.1 mV of each other.
 
-The tap sum misses because of Rin. The sum error of a side follows its Rin (correlation 0.99
-over the 50 samples at typical), whose spread is 0.081% for two segments of 2 by 96 um, and the
-worst of 100 sides reaches 2.5 to 3 sigma. Rin built as two parallel strings of two 2 by 192.6 um
-segments has four times the area. On a copy of the netlist changed that way the worst of 50
-samples was 0.141%, 0.166% and 0.162% at typical, slow_cold and fast_hot (tap_weights deck, the
-same seeds, schematic). The change is not made, and the row stands in signoff/pending.
+The two tap rows are from Rin of two parallel strings (see below). With Rin as one string of
+two segments of 2 by 96 um the tap sum missed: 0.214%, 0.241% and 0.228% at typical, slow_cold
+and fast_hot (sample 27 each, schematic), while the weight error was 0.262%, 0.274% and 0.265%
+(sample 44). The sum error of a side followed its Rin (correlation 0.99 over the 50 samples at
+typical), whose spread was 0.081%, and the worst of 100 sides reached 2.5 to 3 sigma. Rin is now
+two parallel strings of two segments of 2 by 192.6 um, four times the area, which halves its
+spread. On a copy of the netlist changed that way before the array was redrawn, the worst of 50
+samples was 0.141%, 0.166% and 0.162% (tap_weights deck, schematic). The realized Rin of
+scripts/taps.py moved by 0.005 ohm with the new strings, which shortened the compensation
+resistor Rc7 in comp_sum by 10 nm to 1003.025 um.
+
+After the redraw the tap_weights runs of 50 samples at each corner gave (worst sample in
+parentheses):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - tap_weight_error, extracted
+     - 0.217% (38)
+     - 0.228% (38)
+     - 0.224% (38)
+   * - tap_sum_error, extracted
+     - 0.112% (14)
+     - 0.132% (14)
+     - 0.129% (14)
+   * - Rin spread (one sigma), extracted
+     - 0.037%
+     - 0.037%
+     - 0.037%
+   * - tap_weight_error, schematic
+     - 0.175% (28)
+     - 0.201% (28)
+     - 0.199% (28)
+   * - tap_sum_error, schematic
+     - 0.138% (28)
+     - 0.159% (28)
+     - 0.155% (28)
+   * - Rin spread (one sigma), schematic
+     - 0.043%
+     - 0.043%
+     - 0.043%
+
+The extracted rows are from ``signoff sim signoff/gotfir.toml tap_weights --samples 50 -j 2
+--corner CORNER`` and the schematic rows from the same command with ``--schematic``. The Rin
+spread is the sigma of rin_kohm that these runs print, over its mean. The worst samples differ
+(14 extracted, 28 schematic). The two netlists list their devices in a different order, which
+is the likely reason. The worst sum error leaves 0.041% (20%) below the limit on the schematic
+and 0.068% on the extracted array.
 
 The kit's mismatch library draws the number of standard deviations of each rppd from
 gauss(1, 1, 1), whose mean is 1, not 0. In a deck of 200 resistors of 2 by 20 um the mean moved
@@ -590,7 +637,7 @@ Tap array layout
        in one row pitch.
      - The tap resistances span 140 to 371 kOhm.
      - Segment counts of 16, 10, 8 and 6 (taps 0 to 3, mirrored), every segment near 24 kOhm,
-       so the columns are 160 to 185 um long and Rin fits as two stacked 96 um segments.
+       so the columns are 160 to 185 um long and Rin then fitted as two stacked 96 um segments.
    * - Taps with an odd segment count could not be centred.
      - A mirrored column order gives each tap one segment on either side, which needs an even
        count.
@@ -611,6 +658,11 @@ Tap array layout
    * - A Tcl error in the layout script still ended Magic with status 0.
      - Magic's batch mode reports the error and quits normally.
      - make removes the GDS first, fails when it is missing or when the log holds an error.
+   * - The tap sum error missed 0.2% in 3, 4 and 3 of 50 mismatch samples at typical,
+       slow_cold and fast_hot (schematic, see Mismatch).
+     - The mismatch of Rin, one string of two 96 um segments, 0.081% (one sigma).
+     - Rin as two parallel strings of two 192.6 um segments, four times the area, in the eight
+       centre columns. The worst sum error is 0.132% on the extracted array.
    * - With the extracted array, the wake-up run at typical had not finished when its
        30 minute time-out ended it (signoff sim, wakeup, typical). The schematic run took
        18.0 minutes in CI.
@@ -630,10 +682,14 @@ Tap array layout
        compensation resistors and the wire loads slightly.
      - None yet. The wake, recovered and active power rows stand in signoff/pending.
 
-The array holds 166 columns at a pitch of 3 um: two dummy columns at each end, tied to vss
-and to substrate ties along both sides, 160 tap columns, and the two Rin columns at the centre.
-Rin p is the lower segment of the left centre column and the upper segment of the right one,
-and Rin n the other two, so both share the centroid of the array in x and y. The taps are
+The array holds 172 columns at a pitch of 3 um: two dummy columns at each end, tied to vss
+and to substrate ties along both sides, 160 tap columns, and the eight Rin columns at the
+centre. Each side of Rin is two strings of two 192.6 um segments, one segment a column. The
+left four centre columns hold one string of each side in the order p n n p, and the right four
+the mirror with the second strings, so both sides share the centroid of the array. The two
+segments of a string are joined over the top on Metal2 (row 0 for p, row 1 for n), the input end
+runs to the input row of its side below the array, and the other end to its virtual-ground row.
+The virtual grounds are brought out on Metal3 at both sides as before. The taps are
 ordered by spreading each tap's half of its segments evenly over one half of the array, p and n
 of a tap side by side, and the other half is the mirror, so every tap has its centroid on the
 centre. Each tap is joined in order of position, alternately above and below the array, on a
@@ -678,8 +734,8 @@ otherwise.
    * - Figure
      - Value
      - Run
-   * - Area (515.0 x 259.3 um)
-     - 133,540 um2
+   * - Area (533.0 x 259.3 um)
+     - 138,207 um2
      - signoff run signoff/tap_array.toml
    * - DRC errors, kit deck (antenna and density rules not run)
      - 0
@@ -688,17 +744,17 @@ otherwise.
      - unique match
      - signoff run signoff/tap_array.toml
    * - Devices extracted
-     - 168 rppd (4 of them dummies), 32 drivers in 120 fingers, 2724 capacitors
-     - signoff extract signoff/tap_array.toml
+     - 172 rppd (4 of them dummies), 32 drivers in 120 fingers, 2649 capacitors
+     - netlist of signoff run signoff/tap_array.toml
    * - Worst tap weight error, typical, slow_cold, fast_hot
-     - 0.026%, 0.042%, 0.030%
-     - tap_weights in signoff run signoff/tap_array.toml
+     - 0.027%, 0.039%, 0.035%
+     - signoff sim signoff/tap_array.toml tap_weights
    * - Tap weight sum error, typical, slow_cold, fast_hot
-     - 0.020%, 0.044%, 0.032%
-     - signoff sim signoff/gotfir.toml tap_weights
+     - 0.020%, 0.041%, 0.038%
+     - signoff sim signoff/tap_array.toml tap_weights
    * - Rin, typical, slow_cold, fast_hot
-     - 24.93, 27.15, 22.69 kOhm
-     - signoff sim signoff/gotfir.toml tap_weights
+     - 24.925, 27.154, 22.685 kOhm
+     - signoff sim signoff/tap_array.toml tap_weights
    * - Largest distance from N+ active to a substrate tie (LU.b, 20 um)
      - 11.10 um
      - scripts/rules.py in make layout
@@ -706,5 +762,5 @@ otherwise.
      - 5.17 um
      - scripts/rules.py in make layout
    * - Planted fault tap_segment_left_out, worst tap weight error
-     - 14.23 to 14.28%
+     - 14.24 to 14.28%
      - faults in signoff run signoff/tap_array.toml

@@ -41,7 +41,7 @@ set width [um $rppd_width]
 set row_pitch 0.8
 set top_row0 100.0
 set bottom_row0 -100.0
-set rin_gap 4.0
+set resistors 0
 
 proc row_y {band row} {
     if {$band eq "top"} {
@@ -52,6 +52,7 @@ proc row_y {band row} {
 
 # rppd body from y1 to y2 with its end contacts; returns the two contact centres
 proc segment {x y1 y2} {
+    incr ::resistors
     set half [expr {$::width / 2}]
     rect pres [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
     foreach {edge sign} [list $y2 1 $y1 -1] {
@@ -101,8 +102,23 @@ foreach slot [lsort -real -index 0 $slots] {
         lappend half [list tap p $i] [list tap n $i]
     }
 }
+
+# Rin strings of two segments in the centre, p n n p on the left and the mirror on the right,
+# so that both sides share the centroid of the array
+if {$rin_segments != 2 || $rin_strings % 2} {
+    error "rin is drawn as an even number of strings of two segments joined over the top"
+}
+set rin_left {}
+set rin_right {}
+for {set string 1} {2 * $string <= $rin_strings} {incr string} {
+    set mirror [expr {$string + $rin_strings / 2}]
+    foreach {side segment} {p 1 n 1 n 2 p 2} {
+        lappend rin_left [list rin $side $string $segment]
+        lappend rin_right [list rin $side $mirror $segment]
+    }
+}
 set columns [list {dummy} {dummy}]
-lappend columns {*}[lreverse $half] {rin a} {rin b} {*}$half {dummy} {dummy}
+lappend columns {*}[lreverse $half] {*}$rin_left {*}[lreverse $rin_right] {*}$half {dummy} {dummy}
 set last [expr {[llength $columns] - 1}]
 set right [expr {$last * $pitch}]
 
@@ -119,7 +135,7 @@ foreach i {0 1 2 3 4 5 6 7} {
 
 # resistor columns
 set dummy_half [expr {[um $dummy_length] / 2}]
-set rin [um $rin_length]
+set rin_half [expr {[um $rin_length] / 2}]
 set k 0
 foreach column $columns {
     set x [expr {$k * $pitch}]
@@ -137,50 +153,47 @@ foreach column $columns {
             dict lappend chain $side$i [list $k {*}[segment $x -$half_length $half_length]]
         }
         rin {
-            set lower [segment $x [expr {-$rin_gap / 2 - $rin}] [expr {-$rin_gap / 2}]]
-            set upper [segment $x [expr {$rin_gap / 2}] [expr {$rin_gap / 2 + $rin}]]
-            dict set rin_column [lindex $column 1] [list $x [lindex $upper 0] [lindex $upper 1] [lindex $lower 0] [lindex $lower 1]]
+            lassign $column kind side string segment
+            dict set rin_segment $side$string $segment [list $x {*}[segment $x -$rin_half $rin_half]]
         }
     }
     incr k
 }
 
 # input resistors
-# Column a holds the lower segment of rin p and the upper one of rin n, column b the other two,
-# so both sides share one centroid in x and in y.
-lassign [dict get $rin_column a] xa a_top a_upper_bottom a_lower_top a_bottom
-lassign [dict get $rin_column b] xb b_top b_upper_bottom b_lower_top b_bottom
-set xmid [expr {($xa + $xb) / 2}]
-rect metal1 $xa [expr {$a_lower_top - 0.15}] [expr {$xmid + 0.15}] [expr {$a_lower_top + 0.15}]
-rect metal1 [expr {$xmid - 0.15}] [expr {$a_lower_top - 0.15}] [expr {$xmid + 0.15}] [expr {$b_upper_bottom + 0.15}]
-rect metal1 [expr {$xmid - 0.15}] [expr {$b_upper_bottom - 0.15}] $xb [expr {$b_upper_bottom + 0.15}]
-rect metal1 [expr {$xb - 0.15}] $b_lower_top [expr {$xb + 0.15}] -0.7
-via via1 $xb -0.9
-rect metal1 [expr {$xa - 0.15}] 0.7 [expr {$xa + 0.15}] $a_upper_bottom
-via via1 $xa 0.9
-rect metal2 [expr {$xb - 0.15}] -1.05 [expr {$xb + 0.15}] 0.15
-rect metal2 [expr {$xa - 0.15}] -0.15 [expr {$xb + 0.15}] 0.15
-rect metal2 [expr {$xa - 0.15}] -0.15 [expr {$xa + 0.15}] 1.05
-
+# The two segments of a string are joined over the top, the input end goes to the input row
+# and the other end to the virtual-ground row of its side.
 set join_p -6.0
 set join_n [expr {$right + 6.0}]
-stub $xa $a_bottom [row_y bottom 18]
-track metal2 [row_y bottom 18] $xa -9.0
-pin inp metal2 -9.25 [expr {[row_y bottom 18] - 0.15}] -8.75 [expr {[row_y bottom 18] + 0.15}]
-stub $xb $b_bottom [row_y bottom 19]
-track metal2 [row_y bottom 19] $xb [expr {$right + 9.0}]
-pin inn metal2 [expr {$right + 8.75}] [expr {[row_y bottom 19] - 0.15}] [expr {$right + 9.25}] [expr {[row_y bottom 19] + 0.15}]
-stub $xb $b_top [row_y top 0]
-track metal2 [row_y top 0] $xb $join_p
-stub $xa $a_top [row_y top 1]
-track metal2 [row_y top 1] $xa $join_n
-
-# virtual grounds, top and bottom rows joined on metal3 at the sides
-foreach {side join row} [list p $join_p 0 n $join_n 1] {
-    foreach band {top bottom} {
-        via via2 $join [row_y $band $row]
+set vg_far [dict create p 0.0 n $right]
+set input_far [dict create p -9.0 n [expr {$right + 9.0}]]
+dict for {name segments} $rin_segment {
+    set side [string index $name 0]
+    lassign [dict get $segments 1] x1 top1 bottom1
+    lassign [dict get $segments 2] x2 top2 bottom2
+    set y [row_y top [expr {$side eq "p" ? 0 : 1}]]
+    stub $x1 $top1 $y
+    stub $x2 $top2 $y
+    track metal2 $y $x1 $x2
+    stub $x1 $bottom1 [row_y bottom [expr {$side eq "p" ? 18 : 19}]]
+    stub $x2 $bottom2 [row_y bottom [expr {$side eq "p" ? 0 : 1}]]
+    if {$side eq "p"} {
+        dict set input_far p [expr {max([dict get $input_far p], $x1)}]
+        dict set vg_far p [expr {max([dict get $vg_far p], $x2)}]
+    } else {
+        dict set input_far n [expr {min([dict get $input_far n], $x1)}]
+        dict set vg_far n [expr {min([dict get $vg_far n], $x2)}]
     }
-    rect metal3 [expr {$join - 0.15}] [expr {[row_y bottom $row] - 0.2}] [expr {$join + 0.15}] [expr {[row_y top $row] + 0.2}]
+}
+track metal2 [row_y bottom 18] -9.0 [dict get $input_far p]
+pin inp metal2 -9.25 [expr {[row_y bottom 18] - 0.15}] -8.75 [expr {[row_y bottom 18] + 0.15}]
+track metal2 [row_y bottom 19] [dict get $input_far n] [expr {$right + 9.0}]
+pin inn metal2 [expr {$right + 8.75}] [expr {[row_y bottom 19] - 0.15}] [expr {$right + 9.25}] [expr {[row_y bottom 19] + 0.15}]
+
+# virtual-ground pins on metal3 at the sides
+foreach {side join row} [list p $join_p 0 n $join_n 1] {
+    via via2 $join [row_y bottom $row]
+    rect metal3 [expr {$join - 0.15}] [expr {[row_y bottom $row] - 0.2}] [expr {$join + 0.15}] 0.5
     pin vg$side metal3 [expr {$join - 0.15}] -0.5 [expr {$join + 0.15}] 0.5
 }
 
@@ -188,7 +201,6 @@ foreach {side join row} [list p $join_p 0 n $join_n 1] {
 # Segments of a tap are joined in order of position, alternately over the top and under the
 # bottom, each tap on its own row. The end nearer its driver goes to the driver on metal4 and
 # the other end to the virtual ground.
-set vg_far [dict create p 0.0 n $right]
 foreach {name segments} $chain {
     set side [string index $name 0]
     set i [string index $name 1]
@@ -345,7 +357,7 @@ foreach driver $drivers {
 }
 
 select top cell
-puts "tap_array: [llength $columns] columns, [expr {[llength $columns] + 2}] resistors, bounding box [box values]"
+puts "tap_array: [llength $columns] columns, $resistors resistors, bounding box [box values]"
 file mkdir [file dirname $gds_out]
 gds write $gds_out
 quit -noprompt

@@ -114,6 +114,7 @@ def test_command_writes_both_files(tmp_path):
     written = re.search(r"\.param tap_h3=(\S+)", (tmp_path / "t.spice").read_text())
     assert written and float(written.group(1)) == pytest.approx(WINDOW[3], rel=2e-4)
     assert "set tap_segments {16 10 8 6 6 8 10 16}" in (tmp_path / "t.tcl").read_text()
+    assert "set rin_strings 2\nset rin_segments 2\n" in (tmp_path / "t.tcl").read_text()
 
 
 def test_command_without_outputs_fails():
@@ -130,3 +131,14 @@ def test_segments_suit_the_mirrored_array():
     # drawn about their centres, both ends of every segment stay on the 5 nm grid
     for length in design["tap_lengths"] + [design["rin_length"]]:
         assert round(length / 10e-9) * 10e-9 == pytest.approx(length, abs=1e-12)
+
+
+def test_rin_strings_make_the_design_value():
+    design = taps.design()
+    assert taps.RIN_STRINGS == 2 and taps.RIN_SEGMENTS == 2
+    string = taps.RIN_SEGMENTS * taps.rppd_ohms(design["rin_length"])
+    assert string / taps.RIN_STRINGS == pytest.approx(design["rin"])
+    assert design["rin"] == pytest.approx(25e3, rel=1e-3)
+    # at least four times the rppd area of one 25 kOhm string of two segments
+    single = 2 * taps.segment_length(25e3, 2, "rppd")
+    assert taps.RIN_STRINGS * taps.RIN_SEGMENTS * design["rin_length"] >= 4 * single

@@ -96,10 +96,12 @@ about 20 minutes of CPU.
 
 The tap array is drawn by layout/tap_array.tcl, a Magic script that reads the resistor lengths
 and segment counts from cells/taps.tcl, and scripts/extblock.py then adds the EXTBlock layer
-that Magic leaves out of rppd. It holds Rin and the 16 main taps as 168 rppd columns of 2 um at
+that Magic leaves out of rppd. It holds Rin and the 16 main taps as 172 rppd columns of 2 um at
 a pitch of 3 um, interdigitated in a common-centroid order between two dummy columns at each
-end, and the 16 drivers in a row below them between the vss and vref rails. It measures
-515.0 x 259.3 um (133,540 um2, from `signoff run signoff/tap_array.toml` on the extracted
+end, and the 16 drivers in a row below them between the vss and vref rails. Each Rin is two
+parallel strings of two 192.6 um segments in the eight centre columns, four times the area of a
+single string, because the mismatch of Rin sets the sum of the tap weights. The array measures
+533.0 x 259.3 um (138,207 um2, from `signoff run signoff/tap_array.toml` on the extracted
 layout).
 
 ![tap array](doc/tap_array_layout.png)
@@ -120,10 +122,16 @@ worst figure and the violations of each and fails on any violation.
 |---|---|
 | DRC errors | 0 |
 | LVS | unique match |
-| worst tap weight error, typical, slow_cold, fast_hot | 0.026%, 0.042%, 0.030% |
-| tap weight sum error, typical, slow_cold, fast_hot | 0.020%, 0.044%, 0.032% |
+| worst tap weight error, typical, slow_cold, fast_hot | 0.027%, 0.039%, 0.035% |
+| tap weight sum error, typical, slow_cold, fast_hot | 0.020%, 0.041%, 0.038% |
+| worst tap weight error of 50 mismatch samples, typical, slow_cold, fast_hot | 0.217%, 0.228%, 0.224% |
+| worst tap weight sum error of 50 mismatch samples, typical, slow_cold, fast_hot | 0.112%, 0.132%, 0.129% |
 | largest distance from N+ active to a substrate tie | 11.10 um |
 | space beside wide Metal1 over a run above 1 um | 5.17 um |
+
+The first two weight rows are from `signoff sim signoff/tap_array.toml tap_weights` and the two
+mismatch rows from `signoff sim signoff/gotfir.toml tap_weights --samples 50 --corner CORNER`
+at each corner.
 
 ## Sign-off
 
