@@ -21,7 +21,9 @@ SIM = signoff sim $(if $(JOBS),-j $(JOBS))
 all: netlist
 
 # tap weights and resistor lengths
-taps cells/taps.tcl spice/taps.spice &: scripts/taps.py
+taps: cells/taps.tcl spice/taps.spice
+
+cells/taps.tcl spice/taps.spice &: scripts/taps.py
 	$(PYTHON) scripts/taps.py --tcl cells/taps.tcl --spice spice/taps.spice
 
 # bench clock, every corner listed
