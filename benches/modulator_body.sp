@@ -1,6 +1,7 @@
 * whole modulator from power-down release, shared by the wakeup and typical benches
 .include ../spice/gotfir.spice
-.options method=gear reltol=1e-3
+* klu: the extracted array's coupling capacitors fill the default solver's matrix three times over
+.options method=gear reltol=1e-3 klu
 .param period=100n edge=0.2n release=205n
 .param vin_p={vcm + vin_fs * vref / 2} vin_n={vcm - vin_fs * vref / 2}
 .csparam vin_fs={vin_fs}
