@@ -222,6 +222,26 @@ Newton iterations, which a 1 pS shunt at each node removes. The whole-modulator 
 solver, which factors the same matrix in 0.45 s for the first 0.6 us against 41 s. The shunt is
 not used in the benches, because it only served the diagnosis.
 
+CPU time of the whole-modulator runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the schematic tap array the wake-up run took 21.5, 21.6 and 21.1 minutes of CPU at typical,
+slow_cold and fast_hot (signoff sim, 1 TOhm shunts, the default solver). At typical it accepted
+26336 time points, 84 a clock cycle: 24 within 2 ns of the rising edge, where the clock path,
+the StrongARM and the NOR latch switch, 41 within 2 ns of the falling edge, where the eight
+chain flip-flops, the 16 parking gates and the 32 tap and compensation drivers switch, and the
+quiet half-cycles at the largest step of 10 ns. Device evaluation of about 1000 transistors,
+two thirds of them in standard cells, takes four fifths of the CPU.
+
+The extracted array adds 120 driver fingers in place of 32 devices, 172 rppd and 2649
+capacitors. Over the first 4 us at typical the default solver filled its matrix with 22711
+entries against 7470 for the schematic array and spent 73 s factoring it against 23 s, and the
+whole run at typical had not finished when the bench's time-out of 30 minutes ended it. KLU
+factored the same matrix in 14 s, which brings the extracted run back to the cost of the
+schematic one, so the whole-modulator decks use KLU. trtol of 14 and 25 were also tried on the
+extracted run at typical and ended unfinished after 24 minutes of CPU each, like the default,
+so they were dropped. The bench's time-out is 45 minutes, to leave room on a loaded machine.
+
 Earlier attempts, kept for the record:
 
 .. list-table::
