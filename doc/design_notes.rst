@@ -239,8 +239,8 @@ entries against 7470 for the schematic array and spent 73 s factoring it against
 whole run at typical had not finished when the bench's time-out of 30 minutes ended it. KLU
 factored the same matrix in 14 s, which brings the extracted run back to the cost of the
 schematic one, so the whole-modulator decks use KLU. trtol of 14 and 25 were also tried on the
-extracted run at typical and ended unfinished after 24 minutes of CPU each, like the default,
-so they were dropped. The bench's time-out is 45 minutes, to leave room on a loaded machine.
+extracted run at typical with the default solver. Both were ended unfinished after 24 minutes of
+CPU, at which point the run with the default trtol had not finished either, so they were dropped. The bench's time-out is 45 minutes, to leave room on a loaded machine.
 
 Earlier attempts, kept for the record:
 
