@@ -31,6 +31,7 @@ iinjn 0 vgp dc 0 ac 0
 eservo servo 0 outp outn 1
 rservo servo servolp 1g
 cservo servolp 0 1m
+.nodeset v(outp)={vcm} v(outn)={vcm} v(servo)=0 v(servolp)=0
 eservop otainp otainjp servolp 0 -0.5
 eservon otainn otainjn servolp 0 0.5
 
@@ -45,6 +46,10 @@ xsum outp outn inp inn sa sb
 xcomp 0 sa sb latchp latchn vdd 0 strongarm
 
 .control
+* A failed operating point must stop the run, because ngspice's transient fallback leaves the
+* servo unsettled (18 mV of output offset in one slow_cold sample). The nodesets above let Newton
+* reach that sample's operating point.
+optran 1 1 1 0 1u 0
 save v(vgp) v(vgn) v(otainjp) v(otainjn) v(otainp) v(otainn) v(outp) v(outn) i(vinjp) i(vinjn) i(vsupply)
 op
 let ota_current_ua = -i(vsupply) * 1e6

@@ -50,9 +50,11 @@ load gates at vss} -1015 -386 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -1060 -300 0 0 {name=W14 model=cparasitic spiceprefix=X C=5f}
 T {fixed load
 gate line} -1045 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -600 0 0 {name=M0 model=sg13_lv_pmos spiceprefix=X w=8u l=1u ng=1 m=6}
-T {30 uA tail, six
-units} -95 -610 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -600 0 0 {name=M0 model=sg13_lv_pmos spiceprefix=X w=8u l=1u ng=1 m=8}
+T {40 uA tail, eight
+units, keeps 30 mhz
+at slow_cold over
+the bias spread} -95 -610 0 1 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 60 -530 2 1 {name=W1 model=cparasitic spiceprefix=X C=80f}
 T {tail strap and the
 n-well of the input
@@ -63,15 +65,15 @@ at slow_cold, long for gain} -145 -455 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 -420 0 1 {name=M2 model=sg13_lv_pmos spiceprefix=X w=160u l=1u ng=16 m=1}
 T {weak inversion, 0.45 v source-gate
 at slow_cold, long for gain} 145 -455 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 -200 0 0 {name=M3 model=sg13_lv_nmos spiceprefix=X w=4u l=4u ng=1 m=2}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 -200 0 0 {name=M3 model=sg13_lv_nmos spiceprefix=X w=4u l=4u ng=1 m=3}
 T {fixed part of the
 first-stage load,
-two units, long
+three units, long
 for gain} -135 -156 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 -200 0 1 {name=M4 model=sg13_lv_nmos spiceprefix=X w=4u l=4u ng=1 m=2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -200 0 1 {name=M4 model=sg13_lv_nmos spiceprefix=X w=4u l=4u ng=1 m=3}
 T {fixed part of the
 first-stage load,
-two units, long
+three units, long
 for gain} 135 -156 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -200 0 0 {name=M13 model=sg13_lv_nmos spiceprefix=X w=4u l=4u ng=1 m=1}
 T {common-mode
