@@ -264,6 +264,12 @@ Earlier attempts, kept for the record:
        at 19.2 us, 0.15 ns into a rising edge.
    * - all rppd and rhigh resistors replaced by ideal resistors (diagnostic copy only)
      - stopped at 6.1 us.
+   * - clock listed by its corners, KLU, no shunts, schematic tap array
+     - fast_hot stopped at 11.6006 us, 0.6 ns into a rising edge, after singular-matrix
+       warnings at xdut.xtaps.tp0_7, xdut.xsum.xrsb and xdut.sa. The runs at typical and
+       slow_cold were ended at that point.
+   * - clock listed by its corners, default solver, 1 TOhm shunts, schematic tap array
+     - completed at all three corners (table above).
 
 Drawn leaf schematics
 ---------------------
