@@ -125,6 +125,22 @@ Integrator
        solved at 27 C and carried to the corner by a dc temperature sweep, and the centre is
        found by a continuation in the input, each run seeded with the last solved point. 50 of
        50 samples give a figure at every corner, and a point that can't be solved fails loudly.
+   * - The unity-gain bandwidth fell to 27.92 MHz at slow_cold over 50 mismatch samples (sample
+       29, 9 of 50 under 30 MHz, 31.62 MHz nominal).
+     - The bandwidth follows the OTA current, whose spread is set by the bias cell (see Mismatch),
+       and the nominal margin was 5%.
+     - The tail M0 went from six to eight units, and the fixed first-stage loads M3 and M4 from
+       two to three units, so the common-mode unit carries the same current as before. The worst
+       sample now reads 34.27 MHz.
+   * - With the new OTA, slow_cold sample 38 of ota_loop found no operating point by gmin or
+       source stepping, and ngspice went on from its transient fallback with 18.24 mV between the
+       outputs.
+     - The transient fallback ends with the servo unsettled. The figures of that sample were within
+       0.01% of those at the true operating point, but the run was not a valid one.
+     - ota_loop turns the transient fallback off (optran with a zero step), so a failed operating
+       point stops the run, and sets nodesets at vcm on the outputs and at zero on the servo.
+       A tighter vntol (1e-7) moved the failure to sample 13. With the nodesets every sample at
+       typical, slow_cold and fast_hot solved.
 
 Quantizer
 ---------
@@ -198,6 +214,13 @@ the clock buffer in place:
    * - gear, reltol 1e-4, largest step 10 ns
      - slow_cold and fast_hot passed the points where the runs above stopped, but neither had
        finished after 41 minutes of CPU, past the time-out of the bench, and both were ended.
+   * - gear, reltol 1e-3, largest step 10 ns, on the OTA with the eight-unit tail (the clean
+       run of signoff run --only faults, schematic)
+     - The wake-up run completed at fast_hot for the first time: valid after 3.90 us, recovered
+       error 0.240% FS, 0.493 mW (345.1 uA from vdd, 47.2 uA from vref). It stopped with
+       'timestep too small' at node vcm at 2.3 us at slow_cold and at 23.3 us at typical, which
+       completed before, and the typical bench stopped at 6.1 us at node
+       xdut.xclocking.xgate.clkbb. The failure moved with the OTA, as it did with the options.
 
 The runs spend about 6 ms of CPU on each Newton iteration (30 ms of the 37 ms of an analysis
 point are device evaluation) over about 960 transistors, two thirds of them in standard cells,
@@ -346,7 +369,10 @@ at fast_hot (mean of 50 samples). At +0.5 FS that is 0.19% and 0.25% FS at typic
 above the 0.17% FS that the budget carries for it.
 
 Worst of 50 samples, from signoff sim of psrr, tap_weights, ota_loop and cm_loop with 50
-samples at each corner (schematic). The all-zeros line is from make psrr-zeros.
+samples at each corner (schematic). The all-zeros line is from make psrr-zeros. The psrr,
+centre_error, OTA and common-mode lines were run again on the OTA with the eight-unit tail (see
+the end of this section). The tap_weights lines are from the earlier run, since that deck holds
+no OTA.
 
 .. list-table::
    :header-rows: 1
@@ -359,26 +385,26 @@ samples at each corner (schematic). The all-zeros line is from make psrr-zeros.
      - Limit
      - Result
    * - psrr, DAC at all ones
-     - 72.2 dB (47)
-     - 65.3 dB (38)
-     - 75.3 dB (47)
+     - 70.8 dB (45)
+     - 62.6 dB (45)
+     - 75.4 dB (45)
      - 50 dB or more
      - met
    * - psrr, DAC at all zeros
      - not run
-     - 64.1 dB (37)
+     - 61.5 dB (31)
      - not run
      - 50 dB or more
      - met
    * - centre_error, all ones
-     - 0.295% FS (31)
-     - 0.309% FS (31)
-     - 0.282% FS (31)
+     - 0.257% FS (5)
+     - 0.243% FS (5)
+     - 0.259% FS (5)
      - 0.76% FS or less
      - met
    * - centre_error, all zeros
      - not run
-     - 0.330% FS (30)
+     - 0.270% FS (29)
      - not run
      - 0.76% FS or less
      - met
@@ -395,21 +421,21 @@ samples at each corner (schematic). The all-zeros line is from make psrr-zeros.
      - 0.2% or less
      - missed in 3, 4 and 3 samples
    * - OTA unity-gain bandwidth
-     - 35.64 MHz (20)
-     - 27.92 MHz (20)
-     - 43.37 MHz (20)
+     - 43.57 MHz (29)
+     - 34.27 MHz (29)
+     - 52.83 MHz (29)
      - 30 MHz or more
-     - missed in 10 samples at slow_cold
+     - met
    * - OTA phase margin
-     - 71.45 deg (20)
-     - 73.36 deg (20)
-     - 68.29 deg (25)
+     - 67.87 deg (48)
+     - 69.89 deg (48)
+     - 64.40 deg (48)
      - 60 deg or more
      - met
    * - common-mode phase margin
-     - 72.54 deg
-     - 72.72 deg
-     - 70.34 deg
+     - 71.80 deg (40)
+     - 71.72 deg (23)
+     - 69.21 deg (7)
      - 60 deg or more
      - met
 
@@ -429,11 +455,189 @@ by +0.20% against the typical library, with a spread of 0.28%. The tap_weights s
 on a copy of the library with a zero mean gave the same sum error (mean 0.10%, worst 0.23%), so
 this shift does not set the row.
 
-The bandwidth at slow_cold follows the OTA supply current (correlation 0.996), which spreads from
-130 to 169 uA over the samples against 150 uA nominal, through the bias cell and the OTA's
-mirrors. The nominal margin of 1.62 MHz (5%) is about one sigma of the bandwidth (1.47 MHz).
-About 35 MHz at slow_cold on nominal devices, or a current spread halved by mirror devices of four
-times the area, would hold the row (ota_bandwidth_mismatch, in signoff/pending).
+OTA bandwidth over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the six-unit tail the worst of 50 samples at slow_cold was 27.92 MHz (sample 29, 9 of 50
+under 30 MHz) against 31.62 MHz nominal (signoff sim ota_loop, schematic). The bandwidth follows
+the OTA supply current (correlation 0.996), which spread from 130 to 177 uA with a sigma of
+9.09 uA (6%) against 150 uA nominal.
+
+The spread was split by turning the mismatch off (mm_ok=0) on every device but one group, on
+copies of the netlist in the ota_loop deck, over samples 1 to 30 at slow_cold. The bias cell
+gives almost all of it, and within the cell the diode M1, whose threshold moves both the core
+current and the output mirror M7 in the same direction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Devices with mismatch
+     - Current sigma
+     - Bandwidth sigma
+   * - every device
+     - 5.15%
+     - 1.50 MHz
+   * - bias cell only
+     - 5.10%
+     - 1.49 MHz
+   * - bias M1
+     - 4.61%
+     - 1.34 MHz
+   * - bias M7 (output mirror)
+     - 2.23%
+     - 0.65 MHz
+   * - bias M3 and M4 (pmos mirror)
+     - 2.19%
+     - 0.64 MHz
+   * - bias M2
+     - 1.06%
+     - 0.31 MHz
+   * - bias cascodes M5, M6 and M8
+     - 0.26%
+     - 0.08 MHz
+   * - bias R1
+     - 0.12%
+     - 0.04 MHz
+   * - bias foot switches
+     - 0.05%
+     - 0.02 MHz
+   * - OTA only
+     - 1.20%
+     - 0.44 MHz
+   * - OTA MB (mirror diode)
+     - 1.20%
+     - 0.36 MHz
+   * - OTA tail M0
+     - 0.05%
+     - 0.13 MHz
+   * - OTA input pair
+     - 0.00%
+     - 0.01 MHz
+
+Halving the spread would take a bias core of about four times the gate area (M1, M2, M7 and MS2
+on a 16/2 um unit, M3 and M4 at 8/4 um) and a larger MB with every OTA mirror unit, which slows
+the bias start-up and loads the OTA outputs. That is not enough on its own either. Scaling each
+group above by the square root of its area gives a current sigma of about 3.1%, and the worst of
+50 samples would then sit near 29.4 MHz. That is an estimate and was not simulated. The nominal bandwidth was raised
+instead. Each attempt below is on a copy of the netlist in the ota_loop deck at the three corners
+(schematic). The gain margin comes from the same deck with a measure of the loop gain where its
+phase crosses -180 degrees.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - OTA
+     - Bandwidth, slow_cold
+     - Phase margin, fast_hot
+     - Gain at fast_hot
+     - Gain margin, fast_hot
+   * - six-unit tail, two-unit loads (before)
+     - 31.62 MHz
+     - 68.74 deg
+     - 62.5 dB
+     - 13.0 dB
+   * - seven-unit tail
+     - 35.51 MHz
+     - 67.46 deg
+     - 60.0 dB
+     - 12.7 dB
+   * - Miller capacitors of 24.8 by 27.6 um (90% of the area)
+     - 34.74 MHz
+     - 65.34 deg
+     - 62.5 dB
+     - 12.6 dB
+   * - Miller capacitors of 24.8 by 24.8 um (81% of the area)
+     - 38.11 MHz
+     - 61.74 deg
+     - 62.5 dB
+     - 12.1 dB
+   * - eight-unit tail, two-unit loads
+     - 39.23 MHz
+     - 78.02 deg (29.28 MHz)
+     - 34.8 dB
+     - 18.7 dB
+   * - eight-unit tail, three-unit loads (taken)
+     - 38.80 MHz
+     - 65.08 deg
+     - 61.8 dB
+     - 12.2 dB
+   * - the same, RZP and RZN 15 um long
+     - 40.49 MHz
+     - 70.36 deg
+     - 61.8 dB
+     - 10.7 dB
+   * - the same, RZP and RZN 18 um long
+     - 43.17 MHz
+     - 74.94 deg
+     - 61.8 dB
+     - 9.2 dB
+
+The seven-unit tail left one and a half units in each common-mode load, and the loaded gain at
+fast_hot fell to the 60 dB of the error budget. With eight units and two-unit loads the
+common-mode units carry two units each, and at fast_hot the loaded gain fell to 34.8 dB and the
+bandwidth to 29.28 MHz (28.88 MHz with a 192 um input pair). Smaller Miller capacitors cost more
+phase margin than the larger tail for the same bandwidth. Three-unit fixed loads keep one unit in each common-mode load, as
+before. A longer nulling resistor buys bandwidth and phase margin for gain margin, which was kept
+at 11 dB or more, so RZP and RZN stay at 12 um.
+
+The eight-unit tail with three-unit loads is drawn (M0, M3 and M4 in the OTA schematic). With it
+the worst of 50 samples at slow_cold is 34.27 MHz (sample 29), 4.27 MHz (14%) above the limit,
+and the current spreads from 135.9 to 184.6 uA with a sigma of 9.48 uA (signoff sim ota_loop
+--samples 50, schematic). In a scratch transient at each corner, from power-down release with
+the integrator held in reset for 2.5 us, both outputs settled at 0.410, 0.422 and 0.399 V at
+typical, slow_cold and fast_hot (0.406, 0.414 and 0.399 V before), so the guard still holds the
+reset state.
+The source-gate voltage of the input pair at slow_cold rose from 0.427 to 0.436 V against a
+threshold of 0.428 V (an operating point on the ota_loop deck, nominal devices), so the pair sits
+at the weak edge of moderate inversion.
+
+Nominal figures of the blocks around the OTA after the change, from signoff sim ota_loop, cm_loop
+and bias_start at the three corners (schematic). The OTA current is the supply of the ota cell,
+CMFB, guard and the OTA's own bias branches included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - ota_loop unity-gain bandwidth
+     - 47.74 MHz
+     - 38.80 MHz
+     - 56.81 MHz
+   * - ota_loop phase margin
+     - 68.93 deg
+     - 71.48 deg
+     - 65.08 deg
+   * - ota_loop loaded gain at 1 kHz
+     - 65.7 dB
+     - 68.5 dB
+     - 61.8 dB
+   * - OTA current
+     - 235.2 uA
+     - 156.7 uA
+     - 319.5 uA
+   * - cm_loop phase margin
+     - 72.39 deg
+     - 72.43 deg
+     - 69.93 deg
+   * - cm_loop unity-gain bandwidth
+     - 5.26 MHz
+     - 4.18 MHz
+     - 6.25 MHz
+   * - bias_start
+     - 0.085 us
+     - 0.109 us
+     - 0.110 us
+
+The OTA draws 235.2 uA at typical, 10.0 uA more than with the six-unit tail. That is within the
+plan's budget of 250 uA for the OTA and CMFB and above its 180 uA line, which the six-unit OTA
+(225.2 uA) already passed. The psrr and centre_error lines of the table above are from the same
+OTA.
 
 Crossings
 ---------
@@ -443,7 +647,9 @@ the three corners leave out, from signoff/crossings/crossings.toml, which CI doe
 crossings are fast_hot_low (ff, 1.08 V, 85 C, bcs passives), slow_cold_bcs (ss, 1.08 V, -40 C,
 bcs passives) and fast_hot_wcs (ff, 1.32 V, 85 C, wcs passives). powerdown runs at 85 C at each,
 so at slow_cold_bcs it is ss at 1.08 V and 85 C, and psrr takes 5 mismatch samples. The run
-ended in SIGNOFF PASS (schematic).
+ended in SIGNOFF PASS (schematic). On the OTA with the eight-unit tail, ota_loop and cm_loop were
+run again at the crossings (signoff sim of the crossings configuration, schematic), and their
+lines below are from that run. The other lines are from the earlier OTA.
 
 .. list-table::
    :header-rows: 1
@@ -459,23 +665,23 @@ ended in SIGNOFF PASS (schematic).
    * - ota_loop
      - unity-gain bandwidth
      - 30 MHz or more
-     - 44.65 MHz
-     - 43.39 MHz
-     - 34.04 MHz
+     - 54.24 MHz
+     - 52.49 MHz
+     - 41.96 MHz
      - met
    * - ota_loop
      - phase margin
      - 60 deg or more
-     - 68.60 deg
-     - 68.20 deg
-     - 75.24 deg
+     - 64.88 deg
+     - 64.47 deg
+     - 72.36 deg
      - met
    * - cm_loop
      - phase margin
      - 60 deg or more
-     - 69.82 deg
-     - 69.57 deg
-     - 75.16 deg
+     - 68.08 deg
+     - 67.55 deg
+     - 74.87 deg
      - met
    * - psrr
      - supply rejection, worst of 5
@@ -528,11 +734,12 @@ ended in SIGNOFF PASS (schematic).
      - met
 
 ota_loop was also run with 50 mismatch samples at each crossing (signoff sim, schematic). The
-worst bandwidth was 41.35, 38.58 and 31.41 MHz and the worst phase margin 68.15, 67.54 and 74.51
-degrees at fast_hot_low, slow_cold_bcs and fast_hot_wcs.
+worst bandwidth was 50.38 (sample 48), 46.83 (29) and 38.74 MHz (29) and the worst phase margin
+64.20 (48), 63.41 (48) and 71.29 degrees (48) at fast_hot_low, slow_cold_bcs and fast_hot_wcs.
 
-Against 30 MHz and 60 degrees, the least margins of the OTA loop are therefore 1.62 MHz of
-bandwidth at slow_cold on nominal devices, -2.08 MHz at slow_cold over 50 samples (the miss
-above), 1.41 MHz at fast_hot_wcs over 50 samples, and 7.5 degrees of phase margin at
-slow_cold_bcs over 50 samples. The DC run of the whole modulator at +0.8 FS at slow_cold, which
+Against 30 MHz and 60 degrees, the least margins of the OTA loop are therefore 8.80 MHz of
+bandwidth at slow_cold on nominal devices, 4.27 MHz at slow_cold over 50 samples, 8.74 MHz at
+fast_hot_wcs over 50 samples, and 3.4 degrees of phase margin at slow_cold_bcs over 50 samples.
+At the corners of the specification the least phase margin is 4.40 degrees, at fast_hot over 50
+samples. The DC run of the whole modulator at +0.8 FS at slow_cold, which
 the design review asks for among the crossing runs, has not been run.
