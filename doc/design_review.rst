@@ -141,7 +141,9 @@ covers each:
        crossings and mismatch.
      - medium
      - Measured over the crossings and 50 mismatch samples. Mismatch took slow_cold to 27.9 MHz
-       in its worst sample, because the OTA current follows the spread of its bias mirrors, and
-       the OTA was mended (design notes, Integrator).
-     - ota_loop at the crossings: 31.4 MHz worst of 50 samples at ff with wcs passives. The
-       ota_bandwidth_mismatch row, 50 samples at slow_cold, is in the CI run.
+       in its worst sample, because the OTA current follows the bias cell's spread (5.1% of
+       the 5.15%). The tail grew from six to eight units and the fixed first-stage loads from
+       two to three, which raised slow_cold from 31.6 to 38.8 MHz at 235 uA at typical.
+     - ota_loop, worst of 50 samples (schematic): 34.3 MHz at slow_cold and 64.4 degrees at
+       fast_hot (ota_bandwidth_mismatch row). At the crossings, worst of 50: 38.7 MHz at ff with
+       wcs passives and 63.4 degrees at ss with bcs passives.
