@@ -80,10 +80,10 @@ schematic, in signoff sim runs of the benches named, unless the CI run is named.
        load it.
      - low
      - 180 uA at typical, and ota_loop carries the real loads.
-     - ota_loop at slow_cold and fast_hot with those loads: phase margin 72.2, 74.5 and 68.7 degrees and unity-gain bandwidth 39.1, 31.6 and 46.8 MHz at typical, slow_cold and fast_hot, with the bias cell, the tap array, the summer and the StrongARM as loads.
-       The ota_bandwidth_mismatch row, 50 mismatch samples at slow_cold, reads 27.9 MHz and
-       falls below 30 MHz in 10 samples, because the OTA current spreads with its bias mirrors.
-       It stands in signoff/pending.
+     - ota_loop at slow_cold and fast_hot with those loads: phase margin 68.9, 71.5 and 65.1 degrees and unity-gain bandwidth 47.7, 38.8 and 56.8 MHz at typical, slow_cold and fast_hot (eight-unit tail, signoff sim, schematic), with the bias cell, the tap array, the summer and the StrongARM as loads.
+       The ota_bandwidth_mismatch row, 50 mismatch samples at slow_cold, read 27.9 MHz at
+       first, because the OTA current spreads with the bias cell. With the eight-unit tail the
+       worst sample reads 34.3 MHz (review of the first circuit, R5).
 
 Review of the first circuit
 ---------------------------
