@@ -23,7 +23,8 @@ cinn inn 0 1p
 * clock and power-down pins, driven through 100 ohm with 200 ps edges
 * a pulse source finds its place in the period with floor(), so a time point one ulp short of
 * a rising edge falls in the previous period and sets no breakpoint at the end of the rise; the
-* next step then spans the whole edge. The clock is therefore a list of its corners.
+* next step then spans the whole edge. The clock is therefore a list of its corners, held high
+* at a few corners after each rise to keep the step short through the quantizer's decision.
 .include clock.sp
 rclk clk_s clk 100
 vpd pd_s 0 pwl(0 {vdd} {release} {vdd} {release + edge} 0)

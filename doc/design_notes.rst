@@ -226,7 +226,9 @@ The evidence, from diagnostic copies of the wake-up deck at slow_cold (schematic
 
 The fix is in the benches: scripts/clock.py writes benches/clock.sp, the 313 cycles of the bench
 clock with every corner listed, and the whole-modulator and power-down decks include it. The
-circuit is unchanged.
+circuit is unchanged. The clock is also held high at five corners in the 2.4 ns after each rise,
+which the run at +0.8 FS at slow_cold needed (Whole-modulator runs at the ends of the input
+range, under Crossings).
 
 The slow_cold runs were also five times slower than typical for the same number of time points
 and iterations (2 us of the wake-up run: 180 s against 36 s, of which matrix factoring 130 s
@@ -235,8 +237,10 @@ between the two series devices of a NAND, falls below the pivot threshold of ngs
 solver. Its ordering then filled in 56725 entries against 8261 at typical. One sg13g2_dfrbp_1
 alone at ss and -40 C needs gmin stepping for its operating point and produces NaN in its first
 Newton iterations, which a 1 pS shunt at each node removes. The whole-modulator decks use the KLU
-solver, which factors the same matrix in 0.45 s for the first 0.6 us against 41 s. The shunt is
-not used in the benches, because it only served the diagnosis.
+solver, which factors the same matrix in 0.45 s for the first 0.6 us against 41 s. Every bench
+also keeps the 1 pS shunt at each node (rshunt = 1e12 in the sign-off configuration), for the
+same reason and because each rppd body of the extracted array is a net joined only by
+capacitors; the shunts draw about 4 nA in all.
 
 CPU time of the whole-modulator runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -758,10 +762,10 @@ make crossings runs the shortest bench of each block once at the crossings of th
 the three corners leave out, from signoff/crossings/crossings.toml, which CI does not run. The
 crossings are fast_hot_low (ff, 1.08 V, 85 C, bcs passives), slow_cold_bcs (ss, 1.08 V, -40 C,
 bcs passives) and fast_hot_wcs (ff, 1.32 V, 85 C, wcs passives). powerdown runs at 85 C at each,
-so at slow_cold_bcs it is ss at 1.08 V and 85 C, and psrr takes 5 mismatch samples. The run
-ended in SIGNOFF PASS (schematic). On the OTA with the eight-unit tail, ota_loop and cm_loop were
-run again at the crossings (signoff sim of the crossings configuration, schematic), and their
-lines below are from that run. The other lines are from the earlier OTA.
+so at slow_cold_bcs it is ss at 1.08 V and 85 C, and psrr takes 5 mismatch samples. The
+figures below are from make crossings (signoff run of the crossings configuration, JOBS=1, 573 s
+for the spec step) on the OTA with the eight-unit tail and the tap array of two-string Rin, which
+ended in SIGNOFF PASS. That configuration simulates the schematic tap array and sets no shunts.
 
 .. list-table::
    :header-rows: 1
@@ -777,37 +781,37 @@ lines below are from that run. The other lines are from the earlier OTA.
    * - ota_loop
      - unity-gain bandwidth
      - 30 MHz or more
-     - 54.24 MHz
-     - 52.49 MHz
-     - 41.96 MHz
+     - 53.99 MHz
+     - 52.26 MHz
+     - 41.79 MHz
      - met
    * - ota_loop
      - phase margin
      - 60 deg or more
-     - 64.88 deg
-     - 64.47 deg
-     - 72.36 deg
+     - 64.90 deg
+     - 64.48 deg
+     - 72.37 deg
      - met
    * - cm_loop
      - phase margin
      - 60 deg or more
-     - 68.08 deg
-     - 67.55 deg
-     - 74.87 deg
+     - 68.04 deg
+     - 67.51 deg
+     - 74.83 deg
      - met
    * - psrr
      - supply rejection, worst of 5
      - 50 dB or more
-     - 71.7 dB
-     - 66.0 dB
-     - 78.7 dB
+     - 70.8 dB
+     - 65.0 dB
+     - 78.3 dB
      - met
    * - psrr
      - centre error, worst of 5
      - 0.76% FS or less
-     - 0.123% FS
-     - 0.142% FS
-     - 0.131% FS
+     - 0.165% FS
+     - 0.180% FS
+     - 0.153% FS
      - met
    * - bias_start
      - start-up
@@ -826,23 +830,23 @@ lines below are from that run. The other lines are from the earlier OTA.
    * - tap_weights
      - worst weight error
      - 0.5% or less
-     - 0.036%
-     - 0.032%
-     - 0.054%
+     - 0.040%
+     - 0.052%
+     - 0.027%
      - met
    * - tap_weights
      - sum error
      - 0.2% or less
-     - 0.034%
-     - 0.024%
-     - 0.047%
+     - 0.042%
+     - 0.054%
+     - 0.029%
      - met
    * - powerdown
      - current at 85 C
      - 2 uA or less
-     - 0.675 uA
-     - 0.071 uA
-     - 0.870 uA
+     - 0.677 uA
+     - 0.072 uA
+     - 0.873 uA
      - met
 
 ota_loop was also run with 50 mismatch samples at each crossing (signoff sim, schematic). The
@@ -853,8 +857,117 @@ Against 30 MHz and 60 degrees, the least margins of the OTA loop are therefore 8
 bandwidth at slow_cold on nominal devices, 4.27 MHz at slow_cold over 50 samples, 8.74 MHz at
 fast_hot_wcs over 50 samples, and 3.4 degrees of phase margin at slow_cold_bcs over 50 samples.
 At the corners of the specification the least phase margin is 4.40 degrees, at fast_hot over 50
-samples. The DC run of the whole modulator at +0.8 FS at slow_cold, which
-the design review asks for among the crossing runs, has not been run.
+samples.
+
+Whole-modulator runs at the ends of the input range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan review found that the integrator could clip above 0.7 FS at slow_cold. The wake-up
+bench was therefore run at +0.8 FS at slow_cold and at -0.8 FS at fast_hot (make swing), and
+the typical bench at four levels at typical (make levels), all on the extracted tap array with
+the other cells from their schematics. Each line is one signoff sim run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 12 10
+
+   * - Corner and input
+     - valid after (us)
+     - recovered error (% FS)
+     - density of ones
+     - power (mW)
+     - integrator peak (V)
+     - wall minutes
+   * - typical, -0.75 FS (typical bench)
+     - 3.8955
+     - 0.272
+     - 0.125
+     - 0.331
+     - 0.082
+     - 15.5
+   * - typical, -0.25 FS (typical bench)
+     - 3.8955
+     - 0.093
+     - 0.375
+     - 0.344
+     - 0.036
+     - 16.6
+   * - typical, +0.25 FS (typical bench)
+     - 3.8955
+     - 0.085
+     - 0.621
+     - 0.344
+     - 0.036
+     - 17.0
+   * - typical, +0.75 FS (typical bench)
+     - 3.8955
+     - 0.263
+     - 0.875
+     - 0.331
+     - 0.082
+     - 15.7
+   * - slow_cold, +0.8 FS (wake-up bench)
+     - 3.8958
+     - 0.189
+     - 0.902
+     - 0.205
+     - 0.085
+     - 14.9
+   * - fast_hot, -0.8 FS (wake-up bench)
+     - 3.8954
+     - 0.390
+     - 0.102
+     - 0.485
+     - 0.095
+     - 15.6
+
+The runs are from make -j4 levels and make -j2 swing, six at once on the 8 cores, with the
+bench clock of scripts/clock.py as it is now; the wall time of each single-threaded run bounds
+its CPU time. The integrator peak is half the largest differential output after valid. Every
+figure meets its row: wake 5 us, recovered 1% FS and power 1.6 mW. The errors follow the input
+at each corner, about 0.35, 0.23 and 0.49% FS per unit of full scale at typical, slow_cold and
+fast_hot, close to the shift that the 50 ohm source makes at the full code (0.38, 0.31 and
+0.49% FS, see Mismatch).
+
+At +0.8 FS at slow_cold the wake-up deck of the sign-off configuration (KLU, 1 TOhm shunts, the
+clock listed by its corners) stopped with 'timestep too small' at node inp at 11.8014 us, 1.45 ns
+after a rising clock edge, where the step had grown to 0.2 ns inside the quantizer's decision
+(which settles 1.89 ns after the edge at slow_cold in the quantizer bench). The attempts:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Attempt (wake-up bench, slow_cold, +0.8 FS)
+     - Result
+   * - KLU, the sign-off deck
+     - stopped at 11.8014 us (node inp); its log showed a singular-matrix warning at
+       xdut.xtaps.dp7 before the stop.
+   * - KLU with itl4 = 50
+     - stopped at the same 11.8014 us (node inp) after 3 minutes of CPU: the iteration limit
+       plays no part.
+   * - default solver with itl4 = 50
+     - completed in 22.2 minutes: valid after 3.8958 us, recovered error 0.565% FS, integrator
+       peak 0.207 V. The integrator left its pattern at 22.8 us for 19 cycles of ones and rose
+       to 0.414 V differential, which none of the later runs shows; the cause was not found.
+       The same deck took 24.4 and 24.9 minutes at typical and fast_hot at +0.5 FS (0.169% and
+       0.239% FS), too close to the 25 minutes of a run to sign off with.
+   * - KLU, with the clock held high at 0.4, 0.8, 1.2, 1.6 and 2.2 ns after the end of each
+       rise, so that ngspice sets a breakpoint at each and leaves it with a step of at most a
+       tenth of the gap to the next
+     - completed in 15.4 minutes: 0.189% FS, integrator peak 0.085 V. At +0.5 FS at slow_cold
+       the same deck gave 0.107% FS in 17.0 minutes, as the deck without the holds did
+       (0.107% FS in 18.7 minutes). Holds after the falling edge as well changed neither figure
+       (0.187% and 0.102% FS, in 16.4 and 17.7 minutes).
+
+The holds after the rising edge are now part of the bench clock (scripts/clock.py). The
+OSDI warnings 'V(i1,c) voltage is greater than specified by vmax' from the rppd of the extracted
+array in the slow_cold runs all come from the operating point, before gmin stepping, and not
+from the transient. Which device's equations first diverged at 11.8014 us was not traced.
+
+At slow_cold the recovered error grows about in proportion to the input, 0.107% FS at +0.5 FS and
+0.189% FS at +0.8 FS, and the integrator peaks at 0.085 V, well inside its swing: with the
+feedforward resistor the integrator does not clip at the end of the range.
 
 Tap array layout
 ----------------

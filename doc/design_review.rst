@@ -35,18 +35,21 @@ schematic, in signoff sim runs of the benches named, unless the CI run is named.
      - medium
      - Input fed forward to the summing node through Rff = Rs/(4 k) = 25 kOhm.
      - The tap script's loop test holds the recovery exact and the integrator within 0.25 FS
-       at +-0.8 FS (tests/test_taps.py, passed). The DC run of the whole modulator at +0.8 FS
-       at slow_cold has not been run yet.
+       at +-0.8 FS (tests/test_taps.py, passed). The whole modulator (wake-up bench, extracted
+       tap array) at +0.8 FS at slow_cold recovers with 0.189% FS error and its integrator peaks
+       at 0.085 V, and at -0.8 FS at fast_hot 0.390% FS and 0.095 V (make swing, design notes,
+       Whole-modulator runs at the ends of the input range).
    * - 4
      - A tap driver's NMOS on-resistance follows vdd through its gate and moves the held-code
        current by 2.4 mV/V input-referred.
      - medium
      - Every main driver's on-resistance is at most 0.05% of its tap resistor at slow_cold.
      - psrr bench with the DAC held at all ones at every corner, and at all zeros at slow_cold
-       once (make psrr-zeros): worst of 50 samples 72.2 dB at typical, 65.3 dB at slow_cold and
-       75.3 dB at fast_hot at all ones, and 64.1 dB at slow_cold at all zeros. The centre of
-       the held integrator lies within 0.31% FS of the full-scale code at all ones and 0.33% FS
-       at all zeros (centre_error row, 0.76% FS or less). Driver sizes were set from an
+       once (make psrr-zeros): worst of 50 samples 70.8 dB at typical, 62.6 dB at slow_cold and
+       75.4 dB at fast_hot at all ones, and 61.5 dB at slow_cold at all zeros (eight-unit tail,
+       signoff sim psrr --samples 50, schematic). The centre of the held integrator lies within
+       0.259% FS of the full-scale code at all ones and 0.270% FS at all zeros (centre_error
+       row, 0.76% FS or less). Driver sizes were set from an
        on-resistance run at slow_cold (77.5 ohm for 10 um of NMOS, 522 ohm for 10 um of PMOS).
    * - 5
      - The PMOS input pair leaves its tail in triode at slow_cold, which costs bandwidth and
@@ -128,14 +131,17 @@ covers each:
      - psrr with the DAC at all zeros ran 4 samples at slow_cold, not 50.
      - low
      - make psrr-zeros runs 50 samples there.
-     - 64.1 dB worst of 50 at slow_cold (schematic), against 50 dB.
+     - 61.5 dB worst of 50 at slow_cold (sample 31, make psrr-zeros on the OTA with the
+       eight-unit tail, schematic), against 50 dB; centre error 0.270% FS (sample 29), against
+       0.76% FS.
    * - R4
      - cm_loop broke the loop at the vcm pin and read 2 to 3.5 degrees high.
      - low
      - cm_loop copies the OTA from the netlist under test with the gate of its common-mode pair
        on a port of its own, and breaks the loop there with voltage and current injection.
-     - 73.3, 73.6 and 71.1 degrees at typical, slow_cold and fast_hot, and 70.3 degrees worst
-       of 50 samples at fast_hot (schematic), against 60 degrees.
+     - 72.39, 72.43 and 69.93 degrees at typical, slow_cold and fast_hot, and 69.21 degrees
+       worst of 50 samples at fast_hot (sample 7), on the OTA with the eight-unit tail (signoff
+       sim cm_loop, schematic), against 60 degrees.
    * - R5
      - The unity-gain bandwidth had 5% margin at slow_cold (31.6 against 30 MHz) before
        crossings and mismatch.

@@ -50,11 +50,11 @@ netlist. signoff writes the same table to build/signoff/gotfir/spec/table.md.
 | worst tap weight error (own row) | 0.5% or less | 0.042% (extracted) | slow_cold | tap_weights |
 | tap weight sum error (own row) | 0.2% or less | 0.044% (extracted) | slow_cold | tap_weights |
 
-The wake-up run does not complete at slow_cold and fast_hot yet: ngspice stops with 'timestep
-too small' on a clock edge there, so the wake and recovered rows have figures at typical only
-and stand in signoff/pending. The design notes record each attempt. Since the tap array was
-re-segmented for drawing, the run stops the same way at typical too, on the schematic and on the
-extracted array, so the wake, recovered and active power rows stand in signoff/pending.
+The wake-up and typical runs complete at every corner. The recovered figures are taken with
+each input driven from a 50 ohm source with 1 pF of pad at the pin. That source sets most of the
+error: against the tap array's input resistance it shifts the recovered input by about 0.35% of
+the input at typical, 0.23% at slow_cold and 0.49% at fast_hot (design notes, Whole-modulator
+runs at the ends of the input range). A stiffer source gives a smaller error.
 
 In power-down each input draws 16.4 uA at typical and 20.1 uA at fast_hot from its source,
 through the parked taps and the feedforward resistors (powerdown bench, 85 C). That current is
@@ -89,8 +89,10 @@ runs psrr with the DAC held at all zeros, 50 samples at slow_cold. `make crossin
 shortest bench of each block at the crossings of the ranges that the three corners leave out,
 from signoff/crossings/crossings.toml. `make -j4 levels` runs the whole modulator at typical at
 -0.75, -0.25, +0.25 and +0.75 FS, and `make -j2 swing` runs it at +0.8 FS at slow_cold and
--0.8 FS at fast_hot, where the integrator swings most. Each of these whole-modulator runs takes
-about 20 minutes of CPU.
+-0.8 FS at fast_hot, where the integrator swings most. Each of these whole-modulator runs took
+15 to 17 minutes with six at once on 8 cores, and every figure met its row. `make swing` still
+ends in an error, because the wake-up bench also holds the agreement row, which has no figure
+until the model is built (signoff/pending).
 
 ## Layout
 
