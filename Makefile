@@ -110,7 +110,7 @@ mc: netlist
 psrr-zeros: netlist
 	$(SIM) --out build/signoff/psrr_zeros $(CONFIG) psrr --corner slow_cold --at dac=0
 
-crossings: netlist
+crossings: netlist build/layout/tap_array.gds
 	signoff run $(if $(JOBS),-j $(JOBS)) $(CROSSINGS)
 
 # conversion at four levels and signs at typical, each in a folder of its own (make -j4 levels)

@@ -511,6 +511,14 @@ no OTA.
 The sample of the worst figure is given in parentheses. Over the samples the servo of the loop
 benches held the outputs within 1.1 mV of each other.
 
+The CI run of commit c3b2522 ran the same sample sets on the extracted tap array (signoff run,
+1 TOhm shunts). Worst of 50: psrr 71.6 dB (30), 64.0 dB (30) and 75.5 dB (32) at typical,
+slow_cold and fast_hot; centre_error 0.245% FS (15), 0.244% FS (15) and 0.251% FS (15); tap
+weight error 0.217% (38), 0.228% (38) and 0.224% (38); tap sum error 0.112% (14), 0.132% (14)
+and 0.129% (14); OTA unity-gain bandwidth at slow_cold 31.91 MHz (29). The extracted array's
+wiring capacitance takes about 2.4 MHz from the worst bandwidth sample, which leaves the
+ota_bandwidth_mismatch row 1.91 MHz (6%) of margin.
+
 The two tap rows are from Rin of two parallel strings (see below). With Rin as one string of
 two segments of 2 by 96 um the tap sum missed: 0.214%, 0.241% and 0.228% at typical, slow_cold
 and fast_hot (sample 27 each, schematic), while the weight error was 0.262%, 0.274% and 0.265%
@@ -762,10 +770,12 @@ make crossings runs the shortest bench of each block once at the crossings of th
 the three corners leave out, from signoff/crossings/crossings.toml, which CI does not run. The
 crossings are fast_hot_low (ff, 1.08 V, 85 C, bcs passives), slow_cold_bcs (ss, 1.08 V, -40 C,
 bcs passives) and fast_hot_wcs (ff, 1.32 V, 85 C, wcs passives). powerdown runs at 85 C at each,
-so at slow_cold_bcs it is ss at 1.08 V and 85 C, and psrr takes 5 mismatch samples. The
-figures below are from make crossings (signoff run of the crossings configuration, JOBS=1, 573 s
-for the spec step) on the OTA with the eight-unit tail and the tap array of two-string Rin, which
-ended in SIGNOFF PASS. That configuration simulates the schematic tap array and sets no shunts.
+so at slow_cold_bcs it is ss at 1.08 V and 85 C, and psrr takes 5 mismatch samples. Like the
+sign-off configuration, the crossings configuration simulates the extracted tap array and puts
+1 TOhm at every node; the other cells are simulated from their schematics. The figures below
+are from make crossings (JOBS=2, 465 s for the spec step), which ended in SIGNOFF PASS, and the
+two worst-of-50 lines from signoff sim of the crossings configuration, ota_loop --samples 50 at
+each crossing (the sample in parentheses). All are on the OTA with the eight-unit tail.
 
 .. list-table::
    :header-rows: 1
@@ -781,37 +791,51 @@ ended in SIGNOFF PASS. That configuration simulates the schematic tap array and 
    * - ota_loop
      - unity-gain bandwidth
      - 30 MHz or more
-     - 53.99 MHz
-     - 52.26 MHz
-     - 41.79 MHz
+     - 52.14 MHz
+     - 50.45 MHz
+     - 40.46 MHz
+     - met
+   * - ota_loop
+     - unity-gain bandwidth, worst of 50
+     - 30 MHz or more
+     - 47.53 MHz (29)
+     - 43.61 MHz (29)
+     - 36.55 MHz (29)
      - met
    * - ota_loop
      - phase margin
      - 60 deg or more
-     - 64.90 deg
-     - 64.48 deg
-     - 72.37 deg
+     - 64.65 deg
+     - 64.22 deg
+     - 71.88 deg
+     - met
+   * - ota_loop
+     - phase margin, worst of 50
+     - 60 deg or more
+     - 64.17 deg (29)
+     - 63.42 deg (29)
+     - 70.93 deg (29)
      - met
    * - cm_loop
      - phase margin
      - 60 deg or more
-     - 68.04 deg
-     - 67.51 deg
-     - 74.83 deg
+     - 67.89 deg
+     - 67.37 deg
+     - 74.69 deg
      - met
    * - psrr
      - supply rejection, worst of 5
      - 50 dB or more
-     - 70.8 dB
-     - 65.0 dB
-     - 78.3 dB
+     - 72.1 dB
+     - 67.0 dB
+     - 79.8 dB
      - met
    * - psrr
      - centre error, worst of 5
      - 0.76% FS or less
-     - 0.165% FS
-     - 0.180% FS
-     - 0.153% FS
+     - 0.139% FS
+     - 0.159% FS
+     - 0.127% FS
      - met
    * - bias_start
      - start-up
@@ -838,26 +862,28 @@ ended in SIGNOFF PASS. That configuration simulates the schematic tap array and 
      - sum error
      - 0.2% or less
      - 0.042%
-     - 0.054%
+     - 0.053%
      - 0.029%
      - met
    * - powerdown
      - current at 85 C
      - 2 uA or less
-     - 0.677 uA
+     - 0.676 uA
      - 0.072 uA
-     - 0.873 uA
+     - 0.870 uA
      - met
 
-ota_loop was also run with 50 mismatch samples at each crossing (signoff sim, schematic). The
-worst bandwidth was 50.38 (sample 48), 46.83 (29) and 38.74 MHz (29) and the worst phase margin
-64.20 (48), 63.41 (48) and 71.29 degrees (48) at fast_hot_low, slow_cold_bcs and fast_hot_wcs.
+An earlier make crossings on the schematic tap array, without the shunts, gave within 1.9 MHz
+and 0.5 degrees of these nominal figures (53.99, 52.26 and 41.79 MHz), and its ota_loop runs of
+50 samples gave 50.38, 46.83 and 38.74 MHz at worst. The extracted array costs the loop about
+2 MHz of bandwidth at every corner.
 
-Against 30 MHz and 60 degrees, the least margins of the OTA loop are therefore 8.80 MHz of
-bandwidth at slow_cold on nominal devices, 4.27 MHz at slow_cold over 50 samples, 8.74 MHz at
-fast_hot_wcs over 50 samples, and 3.4 degrees of phase margin at slow_cold_bcs over 50 samples.
-At the corners of the specification the least phase margin is 4.40 degrees, at fast_hot over 50
-samples.
+Against 30 MHz and 60 degrees, the least margins of the OTA loop, crossings and mismatch
+included, are 1.91 MHz (6%) of bandwidth at slow_cold over 50 samples (31.91 MHz, sample 29, in
+the CI run of commit c3b2522 on the extracted array; 34.27 MHz on the schematic array) and 3.42
+degrees of phase margin at slow_cold_bcs over 50 samples. On nominal devices the least bandwidth
+is 37.42 MHz at slow_cold (same CI run). At the corners of the specification the least phase
+margin is 4.40 degrees, at fast_hot over 50 samples (schematic array).
 
 Whole-modulator runs at the ends of the input range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

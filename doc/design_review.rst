@@ -57,7 +57,11 @@ schematic, in signoff sim runs of the benches named, unless the CI run is named.
      - medium
      - Input pair in weak inversion with its n-well on the common source, rhigh output
        common-mode sense, 36 MHz aim at typical.
-     - ota_loop and psrr at slow_cold, with the tail headroom printed: tail headroom (V_SD less its saturation voltage) 0.139 V at slow_cold, unity-gain bandwidth 31.6 MHz there with the real bias cell (3.4 uA). psrr at slow_cold 65.3 dB.
+     - ota_loop and psrr at slow_cold, with the tail headroom printed (V_SD less its
+       saturation voltage), on the OTA with the eight-unit tail and the extracted tap array in
+       the CI run of commit c3b2522: tail headroom 0.130 V at slow_cold (0.281 V at typical),
+       unity-gain bandwidth 37.42 MHz there with the real bias cell, and psrr 64.0 dB at
+       slow_cold, worst of 50 samples.
    * - 6
      - With int_rst high in power-down, each input draws current through the OTA output and
        the summing network, more than the plan stated.
@@ -77,16 +81,24 @@ schematic, in signoff sim runs of the benches named, unless the CI run is named.
      - medium
      - Bisection of the psrr operating point in the same run as its ac, typical deck at
        typical only, faults aimed at short benches, taps of a few segments.
-     - CPU time of every bench in one CI run: see the CPU table of the README. The wake-up run takes about 19 minutes of CPU at typical with reltol 1e-3 and about twice that at 1e-4, which the corners need, so the plan's 20 minutes is missed (design notes).
+     - CPU time of every bench in the CI run of commit c3b2522 (CPU table of the README): 97
+       minutes for all the simulator runs of signoff run signoff/gotfir.toml, the longest
+       wake-up run 17.6 minutes, and make check 1088 s of wall time on 8 cores. The plan's aim
+       of 30 minutes for one sign-off run is missed by the three wake-up runs and the typical
+       run, about 17 minutes each.
    * - 9
      - The OTA current line is short for the resistor capacitance and summing network that
        load it.
      - low
      - 180 uA at typical, and ota_loop carries the real loads.
-     - ota_loop at slow_cold and fast_hot with those loads: phase margin 68.9, 71.5 and 65.1 degrees and unity-gain bandwidth 47.7, 38.8 and 56.8 MHz at typical, slow_cold and fast_hot (eight-unit tail, signoff sim, schematic), with the bias cell, the tap array, the summer and the StrongARM as loads.
+     - ota_loop at every corner with those loads (the bias cell, the tap array, the summer and
+       the StrongARM): phase margin 68.5, 71.0 and 64.8 degrees and unity-gain bandwidth 46.0,
+       37.4 and 54.6 MHz at typical, slow_cold and fast_hot (eight-unit tail, extracted tap
+       array, CI run of commit c3b2522).
        The ota_bandwidth_mismatch row, 50 mismatch samples at slow_cold, read 27.9 MHz at
        first, because the OTA current spreads with the bias cell. With the eight-unit tail the
-       worst sample reads 34.3 MHz (review of the first circuit, R5).
+       worst sample reads 34.3 MHz on the schematic array and 31.9 MHz on the extracted one
+       (review of the first circuit, R5).
 
 Review of the first circuit
 ---------------------------
@@ -112,12 +124,16 @@ covers each:
      - The bench clock, a pulse source, loses the breakpoint at the end of a rise whenever the
        time point at the start of the rise lands one ulp short of it, and a 1 ns step then
        spans the edge (design notes, Whole-modulator runs at slow_cold and fast_hot). The
-       clock is now a list of its corners (scripts/clock.py), and every node has 1 TOhm to
-       ground, which keeps the solver's ordering sound at ss and -40 C.
-     - wakeup at all three corners, schematic tap array: valid after 3.896, 3.896 and
-       3.895 us and recovered error 0.167, 0.120 and 0.240% FS at typical, slow_cold and
-       fast_hot, in 21.5, 21.6 and 21.1 minutes of CPU. The figures on the extracted array come
-       from the CI run named in the README.
+       clock is now a list of its corners (scripts/clock.py), held high at five corners in the
+       2.4 ns after each rise so that the step stays short through the quantizer's decision,
+       which the run at +0.8 FS at slow_cold needed. Every node has 1 TOhm to ground, which
+       keeps the solver's ordering sound at ss and -40 C, and the decks factor with KLU.
+     - wakeup at all three corners on the extracted tap array, in the CI run of commit
+       c3b2522: valid after 3.8955, 3.8958 and 3.8954 us and recovered error 0.169, 0.107 and
+       0.239% FS at typical, slow_cold and fast_hot, each run within 17.6 minutes. The typical
+       bench completed at -0.75, -0.25, +0.25 and +0.75 FS at typical (0.272, 0.093, 0.085 and
+       0.263% FS, make levels), and the wake-up bench at +0.8 FS at slow_cold (0.189% FS) and
+       -0.8 FS at fast_hot (0.390% FS, make swing).
    * - R2
      - The leaf schematics of the OTA, the StrongARM and the bias reference are label grids
        typed out from device lists, so the circuit can't be read from them.
@@ -150,6 +166,11 @@ covers each:
        in its worst sample, because the OTA current follows the bias cell's spread (5.1% of
        the 5.15%). The tail grew from six to eight units and the fixed first-stage loads from
        two to three, which raised slow_cold from 31.6 to 38.8 MHz at 235 uA at typical.
-     - ota_loop, worst of 50 samples (schematic): 34.3 MHz at slow_cold and 64.4 degrees at
-       fast_hot (ota_bandwidth_mismatch row). At the crossings, worst of 50: 38.7 MHz at ff with
-       wcs passives and 63.4 degrees at ss with bcs passives.
+     - ota_loop, worst of 50 samples at slow_cold (ota_bandwidth_mismatch row): 31.91 MHz on
+       the extracted tap array in the CI run of commit c3b2522, and 34.3 MHz on the schematic
+       array. At the crossings on the extracted array, worst of 50: 36.6 MHz at ff with wcs
+       passives and 63.4 degrees at ss with bcs passives (signoff sim ota_loop --samples 50 of
+       the crossings configuration). The least bandwidth margin, crossings and mismatch
+       included, is therefore 1.91 MHz (6%), at slow_cold over 50 samples on the extracted
+       array. On nominal devices it is 7.42 MHz (25%) at slow_cold and 10.46 MHz (35%) at the
+       crossings.
