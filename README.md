@@ -53,7 +53,7 @@ alone. signoff writes the same table to build/signoff/gotfir/spec/table.md.
 | worst tap weight error, worst of 50 samples (own row) | 0.5% or less | 0.228% | slow_cold | tap_weights |
 | tap weight sum error, worst of 50 samples (own row) | 0.2% or less | 0.132% | slow_cold | tap_weights |
 
-The sequencer's four rows (self-checking bench, unknown outputs after reset, setup and hold
+The sequencer's five rows (self-checking bench, unknown outputs after reset, setup and hold
 slack, routing) are not built yet and are listed in signoff/pending. The two planted faults were
 caught in the same run: Miller capacitors drawn at a tenth of their width took the OTA's phase
 margin to -13.1 degrees at fast_hot, and the tap segment left out of the drawn array took the
