@@ -101,7 +101,7 @@ typ: typ-arguments netlist
 	fi
 
 corners: netlist
-	$(SIM) $(CONFIG) wakeup ota_loop cm_loop bias_start quantizer powerdown tap_weights
+	$(SIM) $(CONFIG) wakeup model ota_loop cm_loop bias_start quantizer powerdown tap_weights
 
 mc: netlist
 	$(SIM) $(CONFIG) psrr tap_weights ota_loop
@@ -132,13 +132,18 @@ swing-fast_hot: netlist
 	$(SIM) --out build/signoff/$@ $(CONFIG) wakeup --corner fast_hot --at vin_fs=-0.8 \
 	    | grep -E '^(wakeup|row|Not)'
 
-model datasheet:
+# real-number model at every corner, fed by block runs there
+model: netlist build/layout/tap_array.gds
+	$(SIM) $(CONFIG) model | grep -E '^(model|row|Not)'
+
+datasheet:
 	@echo "make $@: not built yet; signoff/pending lists it"; exit 2
 
 # the test command
 test: build/sequencer.v
 	$(PYTHON) -m pytest -q tests
-	tclsh tests/sequencer/run.tcl
+	tclsh benches/sequencer.tcl | tee build/sequencer_tb.log
+	grep -qx 'failures = 0' build/sequencer_tb.log && grep -qx 'unknown_outputs = 0' build/sequencer_tb.log
 
 signoff: netlist build/layout/tap_array.gds
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

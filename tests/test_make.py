@@ -26,6 +26,6 @@ def test_good_arguments_pass(arguments):
 
 
 def test_unbuilt_targets_say_so():
-    done = subprocess.run(["make", "-C", ROOT, "model"], capture_output=True, text=True)
+    done = subprocess.run(["make", "-C", ROOT, "datasheet"], capture_output=True, text=True)
     assert done.returncode != 0
     assert "not built yet" in done.stdout

@@ -79,6 +79,43 @@ not a supply current and is not counted in the power-down row.
 
 Rows that are not met or not built are listed in signoff/pending, which CI prints.
 
+## Real-number model
+
+The model in model/ is SystemVerilog with real-valued ports, one module a block, and runs in
+Icarus Verilog. Icarus was chosen because the model is event-driven with real delays and
+real-valued ports, which Icarus runs straight from source in about 45 s for 262144 cycles, and
+because the sequencer's testbench already runs there. The top level, gotfir_model, holds the
+sequencer's own RTL, so the model wakes up through the same states as the macro.
+
+| Module | Block | Equation or behaviour |
+|---|---|---|
+| input_network | 50 ohm source against the pin | pin = source / (1 + Rsource (1/Rin + 1/Rff)) |
+| integrator | OTA and integrating capacitors | tau dx/dt = pin - v + 2 (Vos + vdd noise / PSRR) / vref - 2 x / A, then a lag of 1/(2 pi UGB) |
+| summer | compensation taps and summing resistors | q = x + ff pin - sum c(i) y(i) |
+| quantizer | StrongARM and SR latch | sign of q at the rising edge of the gated clock, out after the measured delay |
+| fir_dac | chain and main taps | 8 flip-flops on the falling edge, cleared until run, v = sum h(i) y(i) |
+| clock_path | clock stop and gate | pd stops the clock, run gates it through a latch |
+
+Between events every input of the integrator is constant, so each step is solved exactly. The
+model bench (`benches/model.py`) runs the block decks of `benches/blocks.py` at the corner that
+signoff gives (OTA gain, loop unity-gain bandwidth and offset from the ota_loop arrangement,
+supply rejection from psrr, quantizer delay, main tap weights of the extracted array, summing
+weights of comp_sum, Rin, Rff and the integrating capacitance), prints them and the model
+parameters made from them, and then runs the model with 2 ns rms of white jitter on every clock
+edge and 10 mV rms of white supply noise drawn once a cycle, both from fixed seeds. The input is
+0.5 FS at the source at 1029.97 Hz (bin 27 of 262144, coherent), behind 50 ohm. sndr_db is
+taken over 10 kHz with a four-term Blackman-Harris window. The same run with one NRZ tap of the
+same full scale, and the compensation that its loop needs, gives sndr_nrz_db.
+
+```
+make model                               # the model bench at every corner
+python3 scripts/model_run.py --dc 0.5    # design weights and an ideal OTA, prints the recovered input
+```
+
+The wake-up bench (`benches/wakeup.py`) runs the whole modulator on transistors, then the block
+decks and the model at the same corner and input with no jitter, recovers both inputs with the
+same estimator and prints model_gap_pct_fs.
+
 ## Set-up
 
 The kit is read from `$PDK_ROOT/ihp-sg13g2`. ngspice, xschem, netgen, Magic, Yosys, Icarus
@@ -97,8 +134,9 @@ number or lies out of range stops with an error before any simulation starts. `m
 runs every bench at every corner, `make mc` runs the 50-sample mismatch sets of psrr,
 tap_weights and ota_loop, `make netlist` writes every netlist under build/, `make figures`
 redraws the OTA figure in doc/ from its schematic, and `make clean` removes build/.
-`make layout` draws the tap array (see Layout), and `make model` and `make datasheet` are not
-built yet and say so. JOBS=N limits a designer run to N cores.
+`make layout` draws the tap array (see Layout), `make model` runs the model bench at every
+corner (see Real-number model), and `make datasheet` is not built yet and says so. JOBS=N limits
+a designer run to N cores.
 
 Longer runs are kept out of CI, and the design notes record their figures. `make psrr-zeros`
 runs psrr with the DAC held at all zeros, 50 samples at slow_cold. `make crossings` runs the
@@ -106,9 +144,30 @@ shortest bench of each block at the crossings of the ranges that the three corne
 from signoff/crossings/crossings.toml. `make -j4 levels` runs the whole modulator at typical at
 -0.75, -0.25, +0.25 and +0.75 FS, and `make -j2 swing` runs it at +0.8 FS at slow_cold and
 -0.8 FS at fast_hot, where the integrator swings most. Each of these whole-modulator runs took
-15 to 17 minutes with six at once on 8 cores, and every figure met its row. `make swing` still
-ends in an error, because the wake-up bench also holds the agreement row, which has no figure
-until the model is built (signoff/pending).
+15 to 17 minutes with six at once on 8 cores, and every figure met its row. These figures were
+taken before the wake-up bench also ran the model.
+
+## Sequencer
+
+The sequencer in rtl/sequencer.sv is synthesized by Yosys (scripts/synth.tcl) to the kit's cells
+for the transistor runs. Its testbench (tests/sequencer/sequencer_tb.sv) releases pd in the low
+and in the high half of the clock, checks every state, its length in cycles and every output
+after each rising edge, powers down from VALID and from the middle of FILL, and on the RTL forces
+every state code and count to check that each unused one falls to OFF. It runs on the RTL and on
+the synthesized gates with the kit's Verilog models, and counts an unknown output after reset
+apart.
+
+`scripts/sequencer_flow.tcl [FOLDER]` runs the kit's stock OpenROAD flow on the sequencer from
+its RTL, in a folder outside the project, with flow/config.mk and flow/sequencer.sdc: a 10 MHz
+clock, pd as an asynchronous input with no timed path (the clock is stopped by pd and its
+release is synchronized), a 5% derate, and the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty files of the kit. It routes on a die of 100 x 100 um and prints the worst setup and hold
+slack over both corners and the detailed-routing violations.
+
+The whole-modulator runs simulate the Yosys netlist, not the routed one, because OpenROAD writes
+the ports of the routed netlist in alphabetical order, the levels above connect the sequencer by
+position, and the SPICE converter does not yet restore the order. The routed netlist adds three
+clock buffers, six port and repair buffers and a tie cell to the 50 cells of the Yosys netlist.
 
 ## Layout
 
@@ -160,8 +219,11 @@ that ends in SIGNOFF OPEN has failed only on items listed in signoff/pending, ea
 reason, and CI prints that list.
 
 The limits are those of the specification, in signoff/gotfir.limits.toml, a copy of the locked
-file that is never edited here. Benches are plain ngspice decks in benches/, except psrr and
-cm_loop, commands that write their own decks. cm_loop copies the ota from the netlist under
+file that is never edited here. Benches are plain ngspice decks in benches/, except wakeup,
+model, psrr and cm_loop, commands that write their own decks, and the two sequencer benches.
+`benches/sequencer.tcl` runs the sequencer's testbench in Icarus on the RTL and on the
+synthesized gates and prints the sums of failures and unknown outputs, and
+`scripts/sequencer_flow.tcl` runs the kit's stock OpenROAD flow (see Sequencer). cm_loop copies the ota from the netlist under
 test with the gate of its common-mode pair on a port of its own, because the common-mode loop
 closes inside that cell.
 
@@ -173,10 +235,12 @@ closes inside that cell.
 | xschem/ | leaf schematics: ota, strongarm and bias drawn by hand with the reason for each size beside its device, the regular cells generated from cells/ by scripts/mksch.tcl |
 | spice/ | hand-written levels above the leaves (integrator, quantizer, fir_dac, clocking, gotfir) and taps.spice (generated by scripts/taps.py) |
 | rtl/ | the wake-up sequencer in SystemVerilog |
+| model/ | the real-number model in SystemVerilog, one module a block, and its testbench |
+| flow/ | the OpenROAD flow's configuration and constraints of the sequencer |
 | layout/ | the Magic script that draws the tap array |
-| scripts/ | the tap script, the bench clock writer, the DC estimator, the schematic writer, the netlist comparison of leaf cells, synthesis, the SPICE converter of the sequencer, the EXTBlock step, the own rule script and the layout picture |
-| benches/ | ngspice decks, the clock of the whole-modulator decks (clock.sp, generated by scripts/clock.py), the psrr and cm_loop commands and the recovery of whole-modulator figures |
-| tests/ | unit tests, test inputs in tests/cases, planted faults in tests/faults, the Icarus test of the sequencer |
+| scripts/ | the tap script, the bench clock writer, the DC estimator, the schematic writer, the netlist comparison of leaf cells, synthesis, the SPICE converter of the sequencer, the EXTBlock step, the own rule script, the layout picture, the model runner, the SNDR routine and the sequencer's flow script |
+| benches/ | ngspice decks, the clock of the whole-modulator decks (clock.sp, generated by scripts/clock.py), the wakeup, model, psrr and cm_loop commands, the block decks of the model, the sequencer bench and the recovery of whole-modulator figures |
+| tests/ | unit tests, test inputs in tests/cases, planted faults in tests/faults, the sequencer's testbench |
 | signoff/ | the sign-off configuration, the locked limits, the list of open items and the crossings configuration, which CI does not run |
 | doc/ | design review, design notes, the OTA schematic figure (made by `make figures`) and the picture of the tap array layout |
 
