@@ -136,8 +136,10 @@ swing-fast_hot: netlist
 model: netlist build/layout/tap_array.gds
 	$(SIM) $(CONFIG) model | grep -E '^(model|row|Not)'
 
+# datasheet and its plots from the last signoff run of signoff/gotfir.toml
+DATASHEET_RUN ?= build/signoff/gotfir
 datasheet:
-	@echo "make $@: not built yet; signoff/pending lists it"; exit 2
+	$(PYTHON) scripts/datasheet.py --run $(DATASHEET_RUN) --output doc --jobs $(or $(JOBS),4)
 
 # the test command
 test: build/sequencer.v

@@ -62,9 +62,10 @@ if {![info exists ::env(FLOW_HOME)] || $::env(FLOW_HOME) eq ""} {
     set ::env(FLOW_HOME) /opt/orfs/flow
 }
 set flow [file normalize $::env(FLOW_HOME)]
+# build/ is the one place in the project that takes generated files, signoff's run folders too
 foreach {tree name} [list $root "the project" $flow "FLOW_HOME"] {
-    if {$work eq $tree || [string match $tree/* $work]} {
-        fail "$work lies inside $name; give the flow a folder of its own"
+    if {($work eq $tree || [string match $tree/* $work]) && ![string match $root/build/* $work]} {
+        fail "$work lies inside $name outside build/; give the flow a folder of its own"
     }
 }
 

@@ -25,7 +25,8 @@ def test_good_arguments_pass(arguments):
     assert done.returncode == 0, done.stdout
 
 
-def test_unbuilt_targets_say_so():
-    done = subprocess.run(["make", "-C", ROOT, "datasheet"], capture_output=True, text=True)
+def test_datasheet_without_a_run_says_so():
+    done = subprocess.run(["make", "-C", ROOT, "datasheet", "DATASHEET_RUN=build/signoff/nothing"],
+                          capture_output=True, text=True)
     assert done.returncode != 0
-    assert "not built yet" in done.stdout
+    assert "build/signoff/nothing/report.json is missing" in done.stderr

@@ -1,0 +1,291 @@
+#!/usr/bin/env python3
+"""Write doc/datasheet.md and its plots from the last signoff run of signoff/gotfir.toml."""
+
+import argparse
+import csv
+import json
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plot  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
+import model_run  # noqa: E402
+import spectrum  # noqa: E402
+
+CORNERS = ("typical", "slow_cold", "fast_hot")
+JITTERS_NS = (0.0, 1.0, 2.0, 3.0, 4.0, 5.0)
+SOURCES = {"sndr": "model", "sndr_stretch": "model", "tap_weight_error": "extracted array",
+           "tap_sum_error": "extracted array", "sequencer_bench": "RTL and gates in Icarus",
+           "sequencer_unknowns": "RTL and gates in Icarus", "sequencer_setup": "routed sequencer",
+           "sequencer_hold": "routed sequencer", "sequencer_routing": "routed sequencer"}
+PORTS = """| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | analog and logic supply |
+| vref | supply | 0.8 V | reference rail of every tap driver, and the differential full scale |
+| vcm | input | 0.4 V | common mode of the input and of the integrator |
+| inp, inn | input | vcm +- 0.4 V | differential input, about 12.5 kOhm to the macro on each side |
+| clk | input | vdd logic | 10 MHz clock, 50% duty |
+| pd | input | vdd logic | power-down, active high, asynchronous, high while vdd ramps |
+| dout | output | vdd logic | bitstream, changes on the falling edge of clk |
+| valid | output | vdd logic | data valid, rises once the wake-up sequence has ended |
+"""
+
+
+class DatasheetError(RuntimeError):
+    """A run that lacks what the datasheet needs."""
+
+
+def need(path):
+    if not Path(path).exists():
+        raise DatasheetError(f"{path} is missing; run signoff run signoff/gotfir.toml first")
+    return Path(path)
+
+
+def figure(log, name):
+    found = re.findall(rf"(?m)^{re.escape(name)} = (\S+)$", log)
+    if not found:
+        raise DatasheetError(f"the run log prints no {name}")
+    return float(found[-1])
+
+
+def rows(run):
+    limits = tomllib.loads(need(ROOT / "signoff/gotfir.limits.toml").read_text())
+    table = {}
+    with open(need(run / "spec/values.csv")) as stream:
+        for entry in csv.DictReader(stream):
+            corner = entry["where"].split()[0]
+            table.setdefault(entry["row"], []).append((corner, float(entry["value"]), entry["unit"]))
+    own = tomllib.loads(need(ROOT / "signoff/gotfir.toml").read_text())
+    return [spec for spec in limits["spec"] + own.get("spec", [])], table
+
+
+def margin(spec, worst):
+    if "min" in spec:
+        return worst - spec["min"]
+    return spec["max"] - worst
+
+
+def spec_table(specs, table):
+    lines = ["| Row | Limit | Minimum | Typical | Maximum | Margin | Unit | From |",
+             "|---|---|---|---|---|---|---|---|"]
+    for spec in specs:
+        values = table.get(spec["name"])
+        limit = f"at least {spec['min']:g}" if "min" in spec else f"at most {spec['max']:g}"
+        if spec.get("stretch"):
+            limit += " (stretch)"
+        if not values:
+            lines.append(f"| {spec['about']} | {limit} | not measured | | | | {spec.get('unit', '')} | |")
+            continue
+        numbers = [value for _, value, _ in values]
+        typical = [value for corner, value, _ in values if corner == "typical"]
+        worst = min(numbers) if "min" in spec else max(numbers)
+        source = SOURCES.get(spec["name"], "schematic, extracted tap array")
+        lines.append(f"| {spec['about']} | {limit} | {min(numbers):.4g} | "
+                     f"{(max(typical) if 'max' in spec else min(typical)) if typical else float('nan'):.4g} | "
+                     f"{max(numbers):.4g} | {margin(spec, worst):.4g} | {spec.get('unit', '')} | {source} |")
+    return "\n".join(lines)
+
+
+def run_minutes(run):
+    """Wall minutes of each bench's runs, first file to last, which bound their CPU time."""
+    totals = {}
+    for folder in sorted((run / "spec").glob("*/*")):
+        times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
+        if folder.is_dir() and times:
+            bench = folder.parent.name
+            spent = (max(times) - min(times)) / 60
+            runs, total, longest = totals.get(bench, (0, 0.0, 0.0))
+            totals[bench] = (runs + 1, total + spent, max(longest, spent))
+    return totals
+
+
+def jitter_point(arguments):
+    image, parameters, folder, nrz, jitter = arguments
+    import model as bench
+    values = model_run.nrz_parameters(parameters) if nrz else parameters
+    name = f"{'nrz' if nrz else 'fir'}_{jitter:g}"
+    result, _ = bench.conversion(Path(image), values, folder, name, jitter)
+    return nrz, jitter, result["sndr_db"]
+
+
+def parameters_of(log):
+    line = re.search(r"(?m)^model parameters: (.*)$", log)
+    if not line:
+        raise DatasheetError("the model bench printed no parameters")
+    return {word.split("=")[0][1:]: float(word.split("=")[1]) for word in line.group(1).split()}
+
+
+def plots(run, output, scratch, jobs):
+    import model as bench
+    model_folder = need(run / "spec/model/typical")
+    log = need(model_folder / "command.log").read_text()
+    parameters = parameters_of(log)
+
+    # spectrum of the sign-off run
+    record = model_run.read_run(need(model_folder / "fir.txt"), bench.POINTS + 1)
+    bits = model_run.decisions(record, bench.POINTS)
+    frequency, level = spectrum.density(bits, model_run.RATE)
+    result = spectrum.sndr(bits, model_run.RATE, bench.BAND_HZ)
+    figure_, axes = plot.subplots(figsize=(6.4, 3.6), dpi=100)
+    axes.semilogx(frequency[1:], level[1:], linewidth=0.4)
+    axes.axvline(bench.BAND_HZ, color="grey", linestyle="--", linewidth=0.8)
+    axes.set(xlabel="frequency (Hz)", ylabel="power per bin (dBFS)",
+             title=f"model at typical, -6 dBFS, 2 ns rms jitter: SNDR {result['sndr_db']:.1f} dB in 10 kHz")
+    figure_.tight_layout()
+    figure_.savefig(output / "datasheet_spectrum.png")
+    plot.close(figure_)
+
+    # sndr against jitter, FIR and NRZ on the same model
+    scratch.mkdir(parents=True, exist_ok=True)
+    image = model_run.compile_model(scratch)
+    tasks = [(str(image), parameters, scratch, nrz, jitter) for nrz in (False, True) for jitter in JITTERS_NS]
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        points = list(pool.map(jitter_point, tasks))
+    figure_, axes = plot.subplots(figsize=(6.4, 3.6), dpi=100)
+    for nrz, label in ((False, "8-tap FIR DAC"), (True, "one NRZ tap")):
+        axes.plot(JITTERS_NS, [sndr for kind, _, sndr in points if kind == nrz], "o-", label=label)
+    axes.axhline(56, color="grey", linestyle="--", linewidth=0.8)
+    axes.set(xlabel="rms clock-edge jitter (ns)", ylabel="SNDR in 10 kHz (dB)",
+             title="model at typical, -6 dBFS, block figures of the sign-off run")
+    axes.legend()
+    figure_.tight_layout()
+    figure_.savefig(output / "datasheet_jitter.png")
+    plot.close(figure_)
+
+    # wake-up waveform on transistors
+    import recover
+    wave = recover.read_wave(need(run / "spec/wakeup/typical/wave.txt"))
+    figure_, axes = plot.subplots(figsize=(6.4, 3.6), dpi=100)
+    time = wave["time"] * 1e6
+    axes.plot(time, wave["v(pd)"], label="pd", linewidth=0.8)
+    axes.plot(time, wave["v(valid)"], label="valid", linewidth=0.8)
+    axes.plot(time, (wave["v(xdut.outn)"] - wave["v(xdut.outp)"]) * 5, label="integrator, outn - outp, x5",
+              linewidth=0.4)
+    axes.set(xlabel="time (us)", ylabel="V", title="wake-up at +0.5 FS, typical, transistors with the extracted tap array")
+    axes.legend(loc="center right")
+    figure_.tight_layout()
+    figure_.savefig(output / "datasheet_wakeup.png")
+    plot.close(figure_)
+    return points, result
+
+
+def commit_of(run):
+    root = run.resolve().parent.parent.parent
+    done = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    return done.stdout.strip() if done.returncode == 0 else "unknown"
+
+
+def write(run, output, scratch, jobs):
+    report = json.loads(need(run / "report.json").read_text())
+    specs, table = rows(run)
+    points, result = plots(run, output, scratch, jobs)
+    powerdown = need(run / "spec/powerdown/fast_hot/run.log").read_text()
+    minutes = run_minutes(run)
+    commit = commit_of(run)
+    verdict = report["verdict"]
+    jitter = {(nrz, value): sndr for nrz, value, sndr in points}
+    lines = [
+        "<!-- generated by scripts/datasheet.py (make datasheet) from the signoff run named below; do not edit -->",
+        "",
+        "# gotfir datasheet",
+        "",
+        "gotfir is a hard macro on IHP SG13G2: a first-order, single-bit, fully differential "
+        "continuous-time delta-sigma modulator that converts a 10 kHz band to a 10 MHz bitstream. Its "
+        "feedback DAC is an 8-tap FIR filter on a flip-flop chain, so a timing error of a clock edge "
+        "integrates a small step instead of a full-scale one, and a compensation tap set restores the "
+        "first-order noise transfer function. A power-down pin stops the clock and every bias, and a "
+        "wake-up sequencer raises valid once the loop has settled.",
+        "",
+        f"Every figure below is from `signoff run signoff/gotfir.toml` on commit {commit}, which ended in "
+        f"SIGNOFF {verdict}, at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and "
+        "fast_hot (ff, 1.32 V, 85 C, bcs passives). Transistor figures hold every cell from its schematic "
+        "and the tap array from its extracted layout (capacitance only). The SNDR rows come from the "
+        "real-number model, fed by block runs on the same netlists at the same corner.",
+        "",
+        "## Block diagram",
+        "",
+        "```",
+        " inp/inn --> tap_array (Rin, 16 main taps and drivers) --> integrator (Miller OTA, 2 x 20 pF)",
+        "                 ^                                              |",
+        "                 |                                comp_sum (Rs, Rff, 16 compensation taps)",
+        "                 |                                              |",
+        "           fir_dac (8 flip-flops on the falling edge) <-- quantizer (StrongARM, SR latch) --> dout",
+        " clk, pd --> clocking (clock stopped by pd, gated by run) --> sequencer --> valid",
+        "             bias (self-biased reference with start-up and power-down)",
+        "```",
+        "",
+        "## Ports",
+        "",
+        PORTS,
+        "## Specification",
+        "",
+        "Minimum, typical and maximum are over the three corners (worst sample where a row holds 50 "
+        "mismatch samples). The margin is that of the worst figure.",
+        "",
+        spec_table(specs, table),
+        "",
+        "## Conditions",
+        "",
+        "The recovered input is taken with each input driven from a 50 ohm source with 1 pF at the pin. "
+        f"In power-down each input draws {figure(powerdown, 'input_ua'):.1f} uA at fast_hot and 85 C from "
+        "its source, through the parked taps and the feedforward resistors. That current is not a supply "
+        "current and is not in the power-down row.",
+        "",
+        "The SNDR runs hold 0.5 FS at the source at 1029.97 Hz (bin 27 of 262144), 2 ns rms of white "
+        "jitter on every clock edge and 10 mV rms of white supply noise, and the spectrum is taken with a "
+        "four-term Blackman-Harris window.",
+        "",
+        "## Curves",
+        "",
+        "![spectrum](datasheet_spectrum.png)",
+        "",
+        f"The FIR DAC holds {jitter[(False, 2.0)]:.1f} dB at 2 ns and {jitter[(False, 5.0)]:.1f} dB at "
+        f"5 ns of rms jitter, where one NRZ tap gives {jitter[(True, 2.0)]:.1f} dB and "
+        f"{jitter[(True, 5.0)]:.1f} dB (model at typical, block figures of the same run).",
+        "",
+        "![sndr against jitter](datasheet_jitter.png)",
+        "",
+        "![wake-up](datasheet_wakeup.png)",
+        "",
+        "![tap array layout](tap_array_layout.png)",
+        "",
+        "## CPU time",
+        "",
+        "Wall minutes of each bench's single-threaded runs, first file to last, which bound their CPU time.",
+        "",
+        "| Bench | Runs | Minutes in all | Longest run, minutes |",
+        "|---|---|---|---|",
+    ]
+    lines += [f"| {bench} | {runs} | {total:.1f} | {longest:.1f} |"
+              for bench, (runs, total, longest) in sorted(minutes.items(), key=lambda item: -item[1][1])]
+    lines.append("")
+    (output / "datasheet.md").write_text("\n".join(lines))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default="build/signoff/gotfir", help="the signoff run folder")
+    parser.add_argument("--output", default="doc")
+    parser.add_argument("--scratch", default="build/datasheet")
+    parser.add_argument("--jobs", type=int, default=4)
+    args = parser.parse_args(argv)
+    try:
+        write(Path(args.run), Path(args.output), Path(args.scratch), args.jobs)
+    except (DatasheetError, model_run.ModelError, spectrum.SpectrumError, OSError, KeyError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
