@@ -52,7 +52,7 @@ def need(path):
 
 
 def figure(log, name):
-    found = re.findall(rf"(?m)^{re.escape(name)} = (\S+)$", log)
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", log)
     if not found:
         raise DatasheetError(f"the run log prints no {name}")
     return float(found[-1])
@@ -90,8 +90,8 @@ def spec_table(specs, table):
         typical = [value for corner, value, _ in values if corner == "typical"]
         worst = min(numbers) if "min" in spec else max(numbers)
         source = SOURCES.get(spec["name"], "schematic, extracted tap array")
-        lines.append(f"| {spec['about']} | {limit} | {min(numbers):.4g} | "
-                     f"{(max(typical) if 'max' in spec else min(typical)) if typical else float('nan'):.4g} | "
+        middle = f"{max(typical) if 'max' in spec else min(typical):.4g}" if typical else "not run"
+        lines.append(f"| {spec['about']} | {limit} | {min(numbers):.4g} | {middle} | "
                      f"{max(numbers):.4g} | {margin(spec, worst):.4g} | {spec.get('unit', '')} | {source} |")
     return "\n".join(lines)
 
@@ -171,7 +171,7 @@ def plots(run, output, scratch, jobs):
     axes.plot(time, wave["v(valid)"], label="valid", linewidth=0.8)
     axes.plot(time, (wave["v(xdut.outn)"] - wave["v(xdut.outp)"]) * 5, label="integrator, outn - outp, x5",
               linewidth=0.4)
-    axes.set(xlabel="time (us)", ylabel="V", title="wake-up at +0.5 FS, typical, transistors with the extracted tap array")
+    axes.set(xlabel="time (us)", ylabel="V", title="wake-up at +0.5 FS, typical (transistors)")
     axes.legend(loc="center right")
     figure_.tight_layout()
     figure_.savefig(output / "datasheet_wakeup.png")
@@ -189,7 +189,7 @@ def write(run, output, scratch, jobs):
     report = json.loads(need(run / "report.json").read_text())
     specs, table = rows(run)
     points, result = plots(run, output, scratch, jobs)
-    powerdown = need(run / "spec/powerdown/fast_hot/run.log").read_text()
+    powerdown = need(run / "spec/powerdown/fast_hot_temp_85/run.log").read_text()
     minutes = run_minutes(run)
     commit = commit_of(run)
     verdict = report["verdict"]
@@ -229,8 +229,9 @@ def write(run, output, scratch, jobs):
         PORTS,
         "## Specification",
         "",
-        "Minimum, typical and maximum are over the three corners (worst sample where a row holds 50 "
-        "mismatch samples). The margin is that of the worst figure.",
+        "Minimum and maximum are over the three corners and, where a row holds 50 mismatch samples, over "
+        "every sample. Typical is the typical corner, its worst sample where there are samples. The margin "
+        "is that of the worst figure.",
         "",
         spec_table(specs, table),
         "",

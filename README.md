@@ -25,21 +25,24 @@ and a wake-up sequencer raises `valid` once the loop has settled.
 
 ## Results
 
-The figures below are from `signoff run signoff/gotfir.toml` in the CI run of commit c3b2522
+The figures below are from `signoff run signoff/gotfir.toml` in the CI run of commit 107f6dc
 (`bash .ci/run` on a fresh clone), at the corners of the specification: typical (tt, 1.2 V,
 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs
 passives). Every bench that holds the tap array simulates its extracted netlist (Magic,
 capacitance only), and every other cell comes from its schematic, so each figure is from the
 schematic with the extracted tap array, except the two tap rows, which hold the extracted array
-alone. signoff writes the same table to build/signoff/gotfir/spec/table.md.
+alone, the SNDR row, which is from the model fed by block runs on the same netlists, and the
+sequencer's rows. signoff writes the same table to build/signoff/gotfir/spec/table.md, and
+`make datasheet` writes doc/datasheet.md from it.
 
 | Row of the specification | Limit | Worst figure | Where | Bench |
 |---|---|---|---|---|
-| SNDR at -6 dBFS, 2 ns rms jitter (model) | 56 dB or more | not built | | model |
+| SNDR at -6 dBFS, 2 ns rms jitter (model) | 56 dB or more | 70.66 dB | slow_cold | model |
+| SNDR stretch goal (model, printed only) | 62 dB or more | 70.66 dB | slow_cold | model |
 | data-valid after power-down release, +0.5 FS | 5 us or less | 3.90 us | slow_cold | wakeup |
 | recovered input, 256 cycles after valid, +0.5 FS | 1% FS or less | 0.239% FS | fast_hot | wakeup |
 | recovered input at -0.25 FS | 1% FS or less | 0.093% FS | typical | typical |
-| model against transistors | 1% FS or less | not built | | wakeup |
+| model against transistors, +0.5 FS | 1% FS or less | 0.045% FS | slow_cold | wakeup |
 | active power, all supplies and vref | 1.6 mW or less | 0.337 mW | typical | wakeup |
 | OTA phase margin in the integrator | 60 degrees or more | 64.8 degrees | fast_hot | ota_loop |
 | OTA unity-gain bandwidth in the integrator | 30 MHz or more | 37.4 MHz | slow_cold | ota_loop |
@@ -52,12 +55,26 @@ alone. signoff writes the same table to build/signoff/gotfir/spec/table.md.
 | decisions lost by the quantizer and chain (own row) | 0 | 0 | every corner | quantizer |
 | worst tap weight error, worst of 50 samples (own row) | 0.5% or less | 0.228% | slow_cold | tap_weights |
 | tap weight sum error, worst of 50 samples (own row) | 0.2% or less | 0.132% | slow_cold | tap_weights |
+| sequencer testbench failures, RTL and gates | 0 | 0 | Icarus | sequencer |
+| sequencer outputs unknown after reset | 0 | 0 | Icarus | sequencer |
+| sequencer setup slack, slow and fast, 5% derate | 0 ns or more | 88.72 ns | routed | sequencer_flow |
+| sequencer hold slack, slow and fast, 5% derate | 0 ns or more | 0.125 ns | routed | sequencer_flow |
+| sequencer detailed-routing violations | 0 | 0 | routed | sequencer_flow |
 
-The sequencer's five rows (self-checking bench, unknown outputs after reset, setup and hold
-slack, routing) are not built yet and are listed in signoff/pending. The two planted faults were
-caught in the same run: Miller capacitors drawn at a tenth of their width took the OTA's phase
-margin to -13.1 degrees at fast_hot, and the tap segment left out of the drawn array took the
-weight error to 14.28%.
+Every row is met. The four planted faults were caught in the same run: Miller capacitors drawn
+at a tenth of their width took the OTA's phase margin to -13.1 degrees at fast_hot, compensation
+resistors drawn in reverse order took the model's SNDR to 51.3 dB at fast_hot, the BIAS state
+counted one cycle short gave 4 failures in the sequencer's testbench, and the tap segment left
+out of the drawn array took the weight error to 14.28%. The sequencer's testbench drives the RTL
+and its gates, not yet the behavioural modulator around them, and signoff/pending lists that.
+
+| Model at -6 dBFS, 2 ns rms jitter | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| SNDR, 8-tap FIR DAC | 73.17 dB | 70.66 dB | 71.91 dB |
+| SNDR, one NRZ tap | 48.04 dB | 48.61 dB | 47.44 dB |
+| recovered +0.5 FS, model | 0.49817 | 0.49848 | 0.49743 |
+| recovered +0.5 FS, transistors | 0.49831 | 0.49893 | 0.49761 |
+| model against transistors | 0.014% FS | 0.045% FS | 0.018% FS |
 
 | Wake-up run, +0.5 FS | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -118,9 +135,10 @@ same estimator and prints model_gap_pct_fs.
 
 ## Set-up
 
-The kit is read from `$PDK_ROOT/ihp-sg13g2`. ngspice, xschem, netgen, Magic, Yosys, Icarus
-Verilog and the sign-off command `signoff` must be on the PATH, and Python 3 needs numpy, pytest
-and the klayout module (the Makefile's KLAYOUT_PYTHON names another interpreter that has it).
+The kit is read from `$PDK_ROOT/ihp-sg13g2` and the OpenROAD flow from `$FLOW_HOME`. ngspice,
+xschem, netgen, Magic, Yosys, Icarus Verilog, OpenROAD and the sign-off command `signoff` must be
+on the PATH, and Python 3 needs numpy, pytest, matplotlib (for `make datasheet`) and the klayout
+module (the Makefile's KLAYOUT_PYTHON names another interpreter that has it).
 `make figures` also needs rsvg-convert (Debian's librsvg2-bin) and pngquant.
 
 ```
@@ -135,7 +153,8 @@ runs every bench at every corner, `make mc` runs the 50-sample mismatch sets of 
 tap_weights and ota_loop, `make netlist` writes every netlist under build/, `make figures`
 redraws the OTA figure in doc/ from its schematic, and `make clean` removes build/.
 `make layout` draws the tap array (see Layout), `make model` runs the model bench at every
-corner (see Real-number model), and `make datasheet` is not built yet and says so. JOBS=N limits
+corner (see Real-number model), and `make datasheet` writes doc/datasheet.md and its plots from
+the last `signoff run signoff/gotfir.toml` (DATASHEET_RUN names another run folder). JOBS=N limits
 a designer run to N cores.
 
 Longer runs are kept out of CI, and the design notes record their figures. `make psrr-zeros`
@@ -238,30 +257,35 @@ closes inside that cell.
 | model/ | the real-number model in SystemVerilog, one module a block, and its testbench |
 | flow/ | the OpenROAD flow's configuration and constraints of the sequencer |
 | layout/ | the Magic script that draws the tap array |
-| scripts/ | the tap script, the bench clock writer, the DC estimator, the schematic writer, the netlist comparison of leaf cells, synthesis, the SPICE converter of the sequencer, the EXTBlock step, the own rule script, the layout picture, the model runner, the SNDR routine and the sequencer's flow script |
+| scripts/ | the tap script, the bench clock writer, the DC estimator, the schematic writer, the netlist comparison of leaf cells, synthesis, the SPICE converter of the sequencer, the EXTBlock step, the own rule script, the layout picture, the model runner, the SNDR routine, the sequencer's flow script and the datasheet writer |
 | benches/ | ngspice decks, the clock of the whole-modulator decks (clock.sp, generated by scripts/clock.py), the wakeup, model, psrr and cm_loop commands, the block decks of the model, the sequencer bench and the recovery of whole-modulator figures |
 | tests/ | unit tests, test inputs in tests/cases, planted faults in tests/faults, the sequencer's testbench |
 | signoff/ | the sign-off configuration, the locked limits, the list of open items and the crossings configuration, which CI does not run |
-| doc/ | design review, design notes, the OTA schematic figure (made by `make figures`) and the picture of the tap array layout |
+| doc/ | design review, design notes, the datasheet and its plots (made by `make datasheet`), the OTA schematic figure (made by `make figures`) and the picture of the tap array layout |
 
 ## CPU time
 
-Measured in the CI run of commit c3b2522 (`bash .ci/run` on a fresh clone, 8 cores), as the wall
-time of each single-threaded ngspice run or command from its first file to its last, which
-bounds its CPU time. The simulator runs of `signoff run signoff/gotfir.toml` took 97 minutes in
-all, and `make check` took 1088 s of wall time.
+Measured in the CI run of commit 107f6dc (`bash .ci/run` on a fresh clone, 8 cores), as the wall
+time of each single-threaded run or command from its first file to its last, which bounds its
+CPU time. The runs of `signoff run signoff/gotfir.toml` took 133 minutes in all, before the
+planted faults.
 
 | Bench | Runs | Minutes in all | Longest run, minutes |
 |---|---|---|---|
-| wakeup | 3 | 52.2 | 17.6 |
-| typical | 1 | 17.3 | 17.3 |
-| psrr | 150 | 12.2 | 0.1 |
-| powerdown | 3 | 6.4 | 2.5 |
-| ota_loop | 53 | 4.8 | 0.2 |
-| quantizer | 3 | 2.3 | 0.8 |
-| tap_weights | 150 | 1.6 | 0.0 |
-| cm_loop | 3 | 0.2 | 0.1 |
+| wakeup | 3 | 67.0 | 22.7 |
+| typical | 1 | 21.9 | 21.9 |
+| psrr | 150 | 15.5 | 0.2 |
+| model | 3 | 8.9 | 3.0 |
+| powerdown | 3 | 7.9 | 3.0 |
+| ota_loop | 53 | 5.1 | 0.2 |
+| quantizer | 3 | 2.9 | 1.2 |
+| tap_weights | 150 | 1.9 | 0.0 |
+| sequencer_flow | 1 | 1.0 | 1.0 |
+| cm_loop | 3 | 0.5 | 0.2 |
 | bias_start | 3 | 0.1 | 0.0 |
+| sequencer | 1 | 0.0 | 0.0 |
 
-The wake-up run at fast_hot is the longest, 17.6 minutes, so every whole-modulator run stays
-within 25 minutes. The two planted faults reran their rows in 6 and 5 s.
+The wake-up run, whole modulator and then the block decks and the model, is the longest at
+22.7 minutes at one corner. The model bench, block decks included, took at most 3.0 minutes at a
+corner, and the sequencer's flow 1.0 minute. These runs shared the 8 cores, so each took longer
+than alone (17.6 minutes for the whole-modulator run in an earlier CI run).
