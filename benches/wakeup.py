@@ -53,9 +53,7 @@ def main():
         parameters = model.block_parameters(figures, vref)
         print("model parameters: " + " ".join(f"+{name}={value:.9g}" for name, value in parameters.items()))
         image = model.compile_model(folder)
-        run = model.run(image, parameters, {"dc_fs": vin_fs, "amplitude_fs": 0, "frequency_hz": 0, "jitter_ns": 0,
-                                            "supply_noise_mv": 0, "cycles": model.WINDOW + 1, "seed": 1},
-                        folder / "model.txt")
+        run = model.run(image, parameters, model.dc_stimulus(vin_fs), folder / "model.txt")
         recovered = model.recover(run, vref)
     except (OSError, ValueError, RuntimeError, model.ModelError) as error:
         sys.exit(f"wakeup: {error}")

@@ -85,6 +85,12 @@ def nrz_parameters(values):
     return result
 
 
+def dc_stimulus(level):
+    """A DC input with a clean clock and supply, over the estimator's window."""
+    return {"dc_fs": level, "amplitude_fs": 0, "frequency_hz": 0, "jitter_ns": 0, "supply_noise_mv": 0,
+            "cycles": WINDOW + 1, "seed": 1}
+
+
 def run(image, parameters, stimulus, output):
     """Run the model; stimulus holds dc_fs, amplitude_fs, frequency_hz, jitter_ns, supply_noise_mv, cycles, seed."""
     arguments = {**parameters, "release_ns": RELEASE_NS, **stimulus}
@@ -158,9 +164,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     try:
         image = compile_model(folder)
-        record = run(image, design_parameters(), {"dc_fs": args.dc, "amplitude_fs": 0, "frequency_hz": 0,
-                                                  "jitter_ns": 0, "supply_noise_mv": 0, "cycles": WINDOW + 1,
-                                                  "seed": 1}, folder / "dc.txt")
+        record = run(image, design_parameters(), dc_stimulus(args.dc), folder / "dc.txt")
         print(f"recovered_fs = {recover(record):.6f}")
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)

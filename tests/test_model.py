@@ -9,9 +9,8 @@ def image(tmp_path_factory):
 
 
 def dc_run(image, folder, level, parameters=None):
-    return model_run.run(image, parameters or model_run.design_parameters(),
-                         {"dc_fs": level, "amplitude_fs": 0, "frequency_hz": 0, "jitter_ns": 0,
-                          "supply_noise_mv": 0, "cycles": model_run.WINDOW + 1, "seed": 1}, folder / "dc.txt")
+    return model_run.run(image, parameters or model_run.design_parameters(), model_run.dc_stimulus(level),
+                         folder / "dc.txt")
 
 
 @pytest.mark.parametrize("level", [0.5, -0.3])
