@@ -1191,3 +1191,14 @@ the ports of 6_final.v in alphabetical order, spice/gotfir.spice connects the se
 position, and scripts/spice_netlist.tcl has no option yet to restore the order. The routed
 netlist holds 60 cells against 50 (three clock buffers, six port and repair buffers and a tie
 cell), and in a run of the sequencer alone at typical it reached valid after the expected counts.
+
+The first CI run with the flow (commit bfa7c90) ended in SIGNOFF FAIL on the three flow rows,
+because scripts/sequencer_flow.tcl refused every run folder inside the project, and signoff's
+run folder lies under build/. The script now accepts folders under build/ and still refuses the
+rest of the project and FLOW_HOME. The next CI run (commit 107f6dc) met all three rows.
+
+The wake-up command's first run at typical stopped at once with 'Unable to find definition of
+model ...sg13g2_lv_nmos_psp', because it wrote a .spiceinit of its own into the run folder, which
+ngspice read instead of signoff's start-up file and so loaded no OSDI models. The command now
+writes none. The model's clock block was first named clocking, a SystemVerilog keyword, which
+Icarus rejects, so it is clock_path.
