@@ -50,6 +50,11 @@ Sequencer
    * - The SPICE converter lost the Q_N pin.
      - A greedy regular expression ran across module boundaries.
      - Each module is parsed on its own.
+   * - The testbench around the model counted an unknown output at every check, though every
+       output, dout and chain stage read 0.
+     - Icarus 13 returns 1 from ``$isunknown`` on a concatenation even when every bit is known
+       (reproduced on a concatenation of three zero signals).
+     - The testbench takes the reduction XOR of the concatenation and compares it with 1'bx.
 
 Integrator
 ----------

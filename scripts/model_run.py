@@ -159,7 +159,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="run the model with the design weights and an ideal OTA")
     parser.add_argument("--folder", default="build/model")
     parser.add_argument("--dc", type=float, default=0.5, help="DC input in full-scale units")
+    parser.add_argument("--plusargs", action="store_true", help="print the design parameters as plusargs and stop")
     args = parser.parse_args(argv)
+    if args.plusargs:
+        print(" ".join(f"+{name}={float(value):.12g}" for name, value in design_parameters().items()))
+        return 0
     folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
     try:

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 import model_run
@@ -54,3 +56,14 @@ def test_missing_or_garbled_record_fails(tmp_path):
     level.write_text("0 0 0.0\n1 2 0.1\n")
     with pytest.raises(model_run.ModelError):
         model_run.read_run(level, 1)
+
+
+def test_plusargs_name_every_figure_that_the_blocks_require(capsys):
+    required = set()
+    for source in (model_run.ROOT / "model").glob("*.sv"):
+        if source.name != "model_tb.sv":
+            required.update(re.findall(r'`REQUIRED\("(\w+)"', source.read_text()))
+    required.update(f"{prefix}{i}" for prefix in ("main_tap", "comp_tap") for i in range(8))
+    assert model_run.main(["--plusargs"]) == 0
+    printed = {word[1:].split("=")[0] for word in capsys.readouterr().out.split()}
+    assert required <= printed
