@@ -25,7 +25,7 @@ and a wake-up sequencer raises `valid` once the loop has settled.
 
 ## Results
 
-The figures below are from `signoff run signoff/gotfir.toml` in the CI run of commit 107f6dc
+The figures below are from `signoff run signoff/gotfir.toml` in the CI run of commit 4a45a41
 (`bash .ci/run` on a fresh clone), at the corners of the specification: typical (tt, 1.2 V,
 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs
 passives). Every bench that holds the tap array simulates its extracted netlist (Magic,
@@ -64,8 +64,9 @@ sequencer's rows. signoff writes the same table to build/signoff/gotfir/spec/tab
 Every row is met. The four planted faults were caught in the same run: Miller capacitors drawn
 at a tenth of their width took the OTA's phase margin to -13.1 degrees at fast_hot, compensation
 resistors drawn in reverse order took the model's SNDR to 51.3 dB at fast_hot, the BIAS state
-counted one cycle short gave 4 failures in the sequencer's testbench, and the tap segment left
-out of the drawn array took the weight error to 14.28%.
+counted one cycle short gave 40 failures in the sequencer's testbenches (2 each on the RTL and
+the gates alone, 18 each inside the model), and the tap segment left out of the drawn array took
+the weight error to 14.28%.
 
 | Model at -6 dBFS, 2 ns rms jitter | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -277,27 +278,27 @@ closes inside that cell.
 
 ## CPU time
 
-Measured in the CI run of commit 107f6dc (`bash .ci/run` on a fresh clone, 8 cores), as the wall
+Measured in the CI run of commit 4a45a41 (`bash .ci/run` on a fresh clone, 8 cores), as the wall
 time of each single-threaded run or command from its first file to its last, which bounds its
-CPU time. The runs of `signoff run signoff/gotfir.toml` took 133 minutes in all, before the
+CPU time. The runs of `signoff run signoff/gotfir.toml` took 134 minutes in all, before the
 planted faults.
 
 | Bench | Runs | Minutes in all | Longest run, minutes |
 |---|---|---|---|
-| wakeup | 3 | 67.0 | 22.7 |
-| typical | 1 | 21.9 | 21.9 |
-| psrr | 150 | 15.5 | 0.2 |
-| model | 3 | 8.9 | 3.0 |
-| powerdown | 3 | 7.9 | 3.0 |
-| ota_loop | 53 | 5.1 | 0.2 |
-| quantizer | 3 | 2.9 | 1.2 |
-| tap_weights | 150 | 1.9 | 0.0 |
-| sequencer_flow | 1 | 1.0 | 1.0 |
-| cm_loop | 3 | 0.5 | 0.2 |
+| wakeup | 3 | 67.6 | 22.7 |
+| typical | 1 | 22.1 | 22.1 |
+| psrr | 150 | 16.0 | 0.2 |
+| powerdown | 3 | 8.4 | 3.1 |
+| model | 3 | 7.4 | 2.5 |
+| ota_loop | 53 | 5.8 | 0.3 |
+| quantizer | 3 | 2.9 | 1.1 |
+| tap_weights | 150 | 2.0 | 0.0 |
+| sequencer_flow | 1 | 1.1 | 1.1 |
+| cm_loop | 3 | 0.3 | 0.1 |
 | bias_start | 3 | 0.1 | 0.0 |
 | sequencer | 1 | 0.0 | 0.0 |
 
 The wake-up run, whole modulator and then the block decks and the model, is the longest at
-22.7 minutes at one corner. The model bench, block decks included, took at most 3.0 minutes at a
-corner, and the sequencer's flow 1.0 minute. These runs shared the 8 cores, so each took longer
+22.7 minutes at one corner. The model bench, block decks included, took at most 2.5 minutes at a
+corner, and the sequencer's flow 1.1 minutes. These runs shared the 8 cores, so each took longer
 than alone (17.6 minutes for the whole-modulator run in an earlier CI run).

@@ -4,7 +4,7 @@
 
 gotfir is a hard macro on IHP SG13G2: a first-order, single-bit, fully differential continuous-time delta-sigma modulator that converts a 10 kHz band to a 10 MHz bitstream. Its feedback DAC is an 8-tap FIR filter on a flip-flop chain, so a timing error of a clock edge integrates a small step instead of a full-scale one, and a compensation tap set restores the first-order noise transfer function. A power-down pin stops the clock and every bias, and a wake-up sequencer raises valid once the loop has settled.
 
-Every figure below is from `signoff run signoff/gotfir.toml` on commit 107f6dc, which ended in SIGNOFF PASS, at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Transistor figures hold every cell from its schematic and the tap array from its extracted layout (capacitance only). The SNDR rows come from the real-number model, fed by block runs on the same netlists at the same corner.
+Every figure below is from `signoff run signoff/gotfir.toml` on commit 4a45a41, which ended in SIGNOFF PASS, at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Transistor figures hold every cell from its schematic and the tap array from its extracted layout (capacitance only). The SNDR rows come from the real-number model, fed by block runs on the same netlists at the same corner.
 
 ## Block diagram
 
@@ -85,15 +85,15 @@ Wall minutes of each bench's single-threaded runs, first file to last, which bou
 
 | Bench | Runs | Minutes in all | Longest run, minutes |
 |---|---|---|---|
-| wakeup | 3 | 67.0 | 22.7 |
-| typical | 1 | 21.9 | 21.9 |
-| psrr | 150 | 15.5 | 0.2 |
-| model | 3 | 8.9 | 3.0 |
-| powerdown | 3 | 7.9 | 3.0 |
-| ota_loop | 53 | 5.1 | 0.2 |
-| quantizer | 3 | 2.9 | 1.2 |
-| tap_weights | 150 | 1.9 | 0.0 |
-| sequencer_flow | 1 | 1.0 | 1.0 |
-| cm_loop | 3 | 0.5 | 0.2 |
+| wakeup | 3 | 67.6 | 22.7 |
+| typical | 1 | 22.1 | 22.1 |
+| psrr | 150 | 16.0 | 0.2 |
+| powerdown | 3 | 8.4 | 3.1 |
+| model | 3 | 7.4 | 2.5 |
+| ota_loop | 53 | 5.8 | 0.3 |
+| quantizer | 3 | 2.9 | 1.1 |
+| tap_weights | 150 | 2.0 | 0.0 |
+| sequencer_flow | 1 | 1.1 | 1.1 |
+| cm_loop | 3 | 0.3 | 0.1 |
 | bias_start | 3 | 0.1 | 0.0 |
 | sequencer | 1 | 0.0 | 0.0 |
