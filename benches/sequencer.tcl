@@ -21,10 +21,10 @@ if {[catch {exec python3 scripts/model_run.py --plusargs} design]} {
 
 # run name, sources and plusargs
 set runs [list \
-    rtl [list rtl/sequencer.sv tests/sequencer/sequencer_tb.sv] {} \
-    gates [list -DGATES build/sequencer.v {*}$cells tests/sequencer/sequencer_tb.sv] {} \
-    model_rtl [list {*}$model rtl/sequencer.sv tests/sequencer/modulator_tb.sv] $design \
-    model_gates [list {*}$model build/sequencer.v {*}$cells tests/sequencer/modulator_tb.sv] $design]
+    rtl [list rtl/sequencer.sv tests/sequencer/sequencer_words.sv tests/sequencer/sequencer_tb.sv] {} \
+    gates [list -DGATES build/sequencer.v {*}$cells tests/sequencer/sequencer_words.sv tests/sequencer/sequencer_tb.sv] {} \
+    model_rtl [list {*}$model rtl/sequencer.sv tests/sequencer/sequencer_words.sv tests/sequencer/modulator_tb.sv] $design \
+    model_gates [list {*}$model build/sequencer.v {*}$cells tests/sequencer/sequencer_words.sv tests/sequencer/modulator_tb.sv] $design]
 
 # a run that does not compile or prints no count stops the bench, since no figure can stand for it
 set failures 0

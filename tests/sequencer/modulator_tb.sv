@@ -2,16 +2,11 @@
 
 module modulator_tb;
 
+  import sequencer_words::*;
+
   localparam real Period = 100.0;
   localparam real Input = 0.25;
   localparam int Window = 256;
-
-  // output words {valid, run, int_rst, bias_en}
-  localparam logic [3:0] Off = 4'b0000;
-  localparam logic [3:0] Bias = 4'b0011;
-  localparam logic [3:0] Fill = 4'b0111;
-  localparam logic [3:0] Settle = 4'b0101;
-  localparam logic [3:0] Valid = 4'b1101;
 
   // offsets of a pd edge after a rising clock edge
   localparam real High = Period / 4;
@@ -50,21 +45,6 @@ module modulator_tb;
     $display("FAIL at %0t: %s (outputs %b, dout %b, chain %b, integrator %g)", $realtime, message, word,
              dout, dut.chain, integrator_out);
   endtask
-
-  function automatic bit legal(input logic [3:0] value);
-    return value === Off || value === Bias || value === Fill || value === Settle || value === Valid;
-  endfunction
-
-  function automatic bit follows(input logic [3:0] previous, input logic [3:0] current);
-    case (previous)
-      Off:     return current === Off || current === Bias;
-      Bias:    return current === Bias || current === Fill;
-      Fill:    return current === Fill || current === Settle;
-      Settle:  return current === Settle || current === Valid;
-      Valid:   return current === Valid;
-      default: return current === Off;
-    endcase
-  endfunction
 
   function automatic string state_name(input logic [3:0] value);
     case (value)
