@@ -13,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "scripts")]
 
+import cm_loop  # noqa: E402
 import psrr  # noqa: E402
 import taps  # noqa: E402
 
@@ -173,18 +174,7 @@ alter iinjp acmag = 0.5
 alter iinjn acmag = 0.5
 alter iinjn acphase = 180
 ac dec 50 1k 1g
-let forward = i(vinjn) - i(vinjp)
-let ti = (1 - forward) / forward
-let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = 180 / pi * cph(loop)
-let loop_deg = loop_deg - 360 * floor((loop_deg[0] + 180) / 360)
-meas ac ugb when loop_db = 0 fall = last
-meas ac crossing_deg find loop_deg at = ugb
-let ota_ugb_mhz = ugb / 1e6
-let ota_pm_deg = 180 + crossing_deg
-print ota_ugb_mhz ota_pm_deg
-.endc
+""" + cm_loop.loop_lines("i(vinjn) - i(vinjp)", "ota_") + """.endc
 .end
 """
 

@@ -100,7 +100,13 @@ let tv = -v({driver}) / v({load})
 alter {source} acmag = 0
 alter {injection} acmag = 1
 ac dec 50 1k 1g
-let forward = -i({source})
+""" + loop_lines(f"-i({source})")
+
+
+def loop_lines(forward, prefix=""):
+    """Lines that join the voltage ratio ac1.tv and the current ratio `forward` into the loop gain, and
+    print {prefix}ugb_mhz and {prefix}pm_deg."""
+    return f"""let forward = {forward}
 let ti = (1 - forward) / forward
 let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let loop_db = db(loop)
@@ -108,9 +114,9 @@ let loop_deg = 180 / pi * cph(loop)
 let loop_deg = loop_deg - 360 * floor((loop_deg[0] + 180) / 360)
 meas ac ugb when loop_db = 0 fall = last
 meas ac crossing_deg find loop_deg at = ugb
-let ugb_mhz = ugb / 1e6
-let pm_deg = 180 + crossing_deg
-print ugb_mhz pm_deg
+let {prefix}ugb_mhz = ugb / 1e6
+let {prefix}pm_deg = 180 + crossing_deg
+print {prefix}ugb_mhz {prefix}pm_deg
 """
 
 
