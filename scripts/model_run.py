@@ -91,6 +91,10 @@ def dc_stimulus(level):
             "cycles": WINDOW + 1, "seed": 1}
 
 
+def plusargs(arguments):
+    return [f"+{name}={float(value):.12g}" for name, value in arguments.items()]
+
+
 def run(image, parameters, stimulus, output):
     """Run the model; stimulus holds dc_fs, amplitude_fs, frequency_hz, jitter_ns, supply_noise_mv, cycles, seed."""
     arguments = {**parameters, "release_ns": RELEASE_NS, **stimulus}
@@ -100,8 +104,7 @@ def run(image, parameters, stimulus, output):
         raise ModelError(f"the stimulus lacks {', '.join(missing)}")
     if not all(math.isfinite(float(value)) for value in arguments.values()):
         raise ModelError("every model parameter must be a finite number")
-    command = ["vvp", "-n", str(image), *[f"+{name}={float(value):.12g}" for name, value in arguments.items()],
-               f"+output={output}"]
+    command = ["vvp", "-n", str(image), *plusargs(arguments), f"+output={output}"]
     Path(output).unlink(missing_ok=True)
     result = subprocess.run(command, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -162,7 +165,7 @@ def main(argv=None):
     parser.add_argument("--plusargs", action="store_true", help="print the design parameters as plusargs and stop")
     args = parser.parse_args(argv)
     if args.plusargs:
-        print(" ".join(f"+{name}={float(value):.12g}" for name, value in design_parameters().items()))
+        print(" ".join(plusargs(design_parameters())))
         return 0
     folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
