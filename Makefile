@@ -12,32 +12,80 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 VIN ?= 0.25
 PD ?= 0
 JOBS ?=
-SIM = signoff sim $(if $(JOBS),-j $(JOBS))
+CORES = $(if $(JOBS),-j $(JOBS))
+SIM = signoff sim $(CORES)
+NEED = scripts/need.sh
+GENERATED_DIR := build/generated
 
-.PHONY: all netlist taps typ typ-arguments corners mc psrr-zeros crossings levels swing swing-slow_cold swing-fast_hot layout rules model datasheet figures check test signoff clean
+.PHONY: all help need-build need-sim need-layout netlist taps typ typ-arguments corners mc psrr-zeros crossings levels swing swing-slow_cold swing-fast_hot layout rules model datasheet figures check test signoff clean
 .DELETE_ON_ERROR:
 .PRECIOUS: xschem/%.sch
 
 all: netlist
 
+help:
+	@echo 'Designer targets (times are for one run on an idle core):'
+	@echo '  make typ VIN=0.25 PD=0   whole modulator at typical, prints the recovered input      15 min'
+	@echo '  make typ PD=1            power-down bench at typical, 27 C                           3 min'
+	@echo '  make netlist             every netlist under build/                                  10 s'
+	@echo '  make layout              tap array GDS, own rule script, DRC, LVS, extraction        2 min'
+	@echo '  make model               real-number model bench at every corner                     3 min a corner'
+	@echo '  make corners             every bench at every corner                                 60 min on 8 cores'
+	@echo '  make mc                  50-sample mismatch sets of psrr, tap_weights and ota_loop   10 min on 8 cores'
+	@echo '  make check               unit tests, then signoff run on every configuration         30 min on 8 cores'
+	@echo '  make datasheet           doc/datasheet.md and its plots from the last signoff run    1 min'
+	@echo '  make figures             the OTA schematic figure in doc/                            10 s'
+	@echo '  make psrr-zeros          psrr with the DAC held at all zeros, 50 samples, slow_cold  5 min'
+	@echo '  make crossings           shortest bench of each block at the crossings               30 min on 8 cores'
+	@echo '  make -j4 levels          whole modulator at typical at four levels                   15 min a level'
+	@echo '  make -j2 swing           whole modulator at +0.8 FS slow_cold and -0.8 FS fast_hot   15 min a run'
+	@echo '  make clean               removes build/'
+	@echo 'JOBS=N limits a run to N cores.'
+
+# tools, kit and Python modules, named when one is missing
+need-build:
+	@$(NEED) kit xschem tclsh yosys python:numpy
+
+need-sim: need-build
+	@$(NEED) ngspice signoff
+
+need-layout: need-build
+	@$(NEED) magic netgen klayout:klayout.db
+
+# Generated files are committed. Each generator writes into build/generated, and the committed
+# copy is replaced only when it differs, so a fresh clone whose checkout times put a generator
+# after its output rewrites nothing.
+define replace_if_changed
+	@mkdir -p $(GENERATED_DIR)
+	@if cmp -s $(GENERATED_DIR)/$(notdir $(1)) $(1); then rm -f $(GENERATED_DIR)/$(notdir $(1)); \
+	else mv -f $(GENERATED_DIR)/$(notdir $(1)) $(1) && echo "updated $(1)"; fi
+endef
+
 # tap weights and resistor lengths
 taps: cells/taps.tcl spice/taps.spice
 
 cells/taps.tcl spice/taps.spice &: scripts/taps.py
-	$(PYTHON) scripts/taps.py --tcl cells/taps.tcl --spice spice/taps.spice
+	@mkdir -p $(GENERATED_DIR)
+	@$(PYTHON) scripts/taps.py --tcl $(GENERATED_DIR)/taps.tcl --spice $(GENERATED_DIR)/taps.spice > /dev/null
+	$(call replace_if_changed,cells/taps.tcl)
+	$(call replace_if_changed,spice/taps.spice)
 
 # bench clock, every corner listed
 benches/clock.sp: scripts/clock.py
-	$(PYTHON) scripts/clock.py --cycles 313 --output $@
+	@mkdir -p $(GENERATED_DIR)
+	@$(PYTHON) scripts/clock.py --cycles 313 --output $(GENERATED_DIR)/clock.sp
+	$(call replace_if_changed,$@)
 
 # regular leaf schematics, typed out from their descriptions (ota, strongarm and bias are drawn)
 $(GENERATED:%=xschem/%.sch): xschem/%.sch: cells/%.tcl scripts/mksch.tcl
-	tclsh scripts/mksch.tcl $< $@
+	@mkdir -p $(GENERATED_DIR)
+	@tclsh scripts/mksch.tcl $< $(GENERATED_DIR)/$*.sch
+	$(call replace_if_changed,$@)
 
 xschem/tap_array.sch xschem/comp_sum.sch: cells/taps.tcl
 
 # xschem needs its own folder under HOME, and undo in memory when several start at once
-build/xschem/%.spice: xschem/%.sch
+build/xschem/%.spice: xschem/%.sch | need-build
 	@mkdir -p $(HOME)/.xschem build/xschem
 	cd build/xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' \
 	    --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem $(CURDIR)/$< > $*.log 2>&1
@@ -46,7 +94,8 @@ build/xschem/%.spice: xschem/%.sch
 # schematic figure for the documents
 # xschem's --svg --plotfile page is fixed at 1000 x 700, which shrinks a wide schematic into a
 # strip, so the svg is printed at the drawing's own aspect. pngquant keeps the png small.
-doc/ota_schematic.png: xschem/ota.sch
+doc/ota_schematic.png: xschem/ota.sch | need-build
+	@$(NEED) rsvg-convert pngquant || { echo "make figures: install Debian's librsvg2-bin and pngquant (.ci/run installs both)"; exit 1; }
 	@mkdir -p $(HOME)/.xschem build/figures
 	xschem -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' \
 	    --command 'xschem zoom_full; xschem print svg $(CURDIR)/build/figures/ota.svg 4600 1100; exit' \
@@ -57,7 +106,7 @@ doc/ota_schematic.png: xschem/ota.sch
 figures: doc/ota_schematic.png
 
 # wake-up sequencer on the kit's cells
-build/sequencer.v: rtl/sequencer.sv scripts/synth.tcl
+build/sequencer.v: rtl/sequencer.sv scripts/synth.tcl | need-build
 	@mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/synth.log -c scripts/synth.tcl
 
@@ -68,7 +117,7 @@ netlist: $(NETLISTS) build/sequencer.spice benches/clock.sp
 
 # tap array layout
 # Magic exits 0 after an error in its script, so the GDS is removed first and must exist after.
-build/layout/tap_array.gds: layout/tap_array.tcl cells/tap_array.tcl cells/taps.tcl scripts/extblock.py
+build/layout/tap_array.gds: layout/tap_array.tcl cells/tap_array.tcl cells/taps.tcl scripts/extblock.py | need-layout
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tap_array.tcl < /dev/null > build/layout/magic.log 2>&1
@@ -80,8 +129,8 @@ build/layout/tap_array.gds: layout/tap_array.tcl cells/tap_array.tcl cells/taps.
 rules: build/layout/tap_array.gds
 	$(KLAYOUT_PYTHON) scripts/rules.py build/layout/tap_array.gds
 
-layout: build/layout/tap_array.gds build/xschem/tap_array.spice rules
-	signoff run signoff/tap_array.toml --only drc,lvs,pex
+layout: build/layout/tap_array.gds build/xschem/tap_array.spice rules | need-sim
+	signoff run $(CORES) signoff/tap_array.toml --only drc,lvs,pex
 
 doc/tap_array_layout.png: build/layout/tap_array.gds scripts/layout_png.py
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@
@@ -92,53 +141,68 @@ typ-arguments:
 	@awk 'BEGIN { exit !($(VIN) >= -1 && $(VIN) <= 1) }' || { echo "make typ: VIN=$(VIN) lies outside -1 to +1 of full scale"; exit 2; }
 	@[[ "$(PD)" == 0 || "$(PD)" == 1 ]] || { echo "make typ: PD=$(PD) must be 0 or 1"; exit 2; }
 
-typ: typ-arguments netlist
+TYP_OUT := build/signoff/typ
+
+typ: typ-arguments | need-sim need-layout
+	@echo "typ: building the netlists and the tap array layout"
+	@$(MAKE) --no-print-directory -s netlist build/layout/tap_array.gds
 	@if [[ "$(PD)" == 1 ]]; then \
-	    $(SIM) $(CONFIG) powerdown --corner typical --at temp=27 | grep -E '^(powerdown|row|Not)'; \
+	    echo "typ: power-down bench at typical, 27 C (about 3 minutes)"; \
+	    $(SIM) --out $(TYP_OUT) $(CONFIG) powerdown --corner typical --at temp=27 > build/typ.log 2>&1 \
+	        || { echo "typ: the run failed (see build/typ.log)"; exit 1; }; \
+	    grep -E '^(powerdown|row)' build/typ.log; \
 	else \
-	    $(SIM) $(CONFIG) typical --corner typical --at vin_fs=$(VIN) | grep -E '^(typical|Not)' \
-	        | sed -E 's/.*(density=[^,]*).*(supply_ua=[^,]*).*/VIN=$(VIN): \1, \2/'; \
+	    echo "typ: whole modulator at typical, VIN=$(VIN) FS, extracted tap array (about 15 minutes)"; \
+	    $(SIM) --out $(TYP_OUT) $(CONFIG) typical --corner typical --at vin_fs=$(VIN) > build/typ.log 2>&1 \
+	        || { echo "typ: the run failed (see build/typ.log)"; exit 1; }; \
+	    post=$$(find $(TYP_OUT) -name post.log | head -1); \
+	    [[ -s "$$post" ]] || { echo "typ: the run left no post.log under $(TYP_OUT) (see build/typ.log)"; exit 1; }; \
+	    echo "typ: recovering the input at VIN=$(VIN) FS from $$post"; \
+	    grep -E '^(valid_us|density|supply_ua|vref_ua|power_mw|x_peak_v|longest_run|recovered_fs|error_pct_fs) = ' "$$post" \
+	        | sed 's/^/typ: VIN=$(VIN) FS: /'; \
+	    grep -qE '^error_pct_fs = ' "$$post" || { echo "typ: $$post gives no recovered error"; exit 1; }; \
 	fi
 
-corners: netlist
+corners: netlist build/layout/tap_array.gds | need-sim
 	$(SIM) $(CONFIG) wakeup model ota_loop cm_loop bias_start quantizer powerdown tap_weights
 
-mc: netlist
+mc: netlist build/layout/tap_array.gds | need-sim
 	$(SIM) $(CONFIG) psrr tap_weights ota_loop
 
 # outside CI
-psrr-zeros: netlist
+psrr-zeros: netlist build/layout/tap_array.gds | need-sim
 	$(SIM) --out build/signoff/psrr_zeros $(CONFIG) psrr --corner slow_cold --at dac=0
 
-crossings: netlist build/layout/tap_array.gds
-	signoff run $(if $(JOBS),-j $(JOBS)) $(CROSSINGS)
+crossings: netlist build/layout/tap_array.gds | need-sim
+	signoff run $(CORES) $(CROSSINGS)
 
 # conversion at four levels and signs at typical, each in a folder of its own (make -j4 levels)
 LEVELS := -0.75 -0.25 0.25 0.75
 levels: $(LEVELS:%=level%)
 
-level%: netlist
+level%: netlist build/layout/tap_array.gds | need-sim
 	$(SIM) --out build/signoff/level$* $(CONFIG) typical --corner typical --at vin_fs=$* \
 	    | grep -E '^(typical|row|Not)'
 
 # integrator swing at the ends of the input range, on the whole modulator (make -j2 swing)
 swing: swing-slow_cold swing-fast_hot
 
-swing-slow_cold: netlist
+swing-slow_cold: netlist build/layout/tap_array.gds | need-sim
 	$(SIM) --out build/signoff/$@ $(CONFIG) wakeup --corner slow_cold --at vin_fs=0.8 \
 	    | grep -E '^(wakeup|row|Not)'
 
-swing-fast_hot: netlist
+swing-fast_hot: netlist build/layout/tap_array.gds | need-sim
 	$(SIM) --out build/signoff/$@ $(CONFIG) wakeup --corner fast_hot --at vin_fs=-0.8 \
 	    | grep -E '^(wakeup|row|Not)'
 
 # real-number model at every corner, fed by block runs there
-model: netlist build/layout/tap_array.gds
+model: netlist build/layout/tap_array.gds | need-sim
 	$(SIM) $(CONFIG) model | grep -E '^(model|row|Not)'
 
 # datasheet and its plots from the last signoff run of signoff/gotfir.toml
 DATASHEET_RUN ?= build/signoff/gotfir
 datasheet:
+	@$(NEED) python:numpy python:matplotlib
 	$(PYTHON) scripts/datasheet.py --run $(DATASHEET_RUN) --output doc --jobs $(or $(JOBS),4)
 
 # the test command
@@ -147,9 +211,9 @@ test: build/sequencer.v
 	tclsh benches/sequencer.tcl | tee build/sequencer_tb.log
 	grep -qx 'failures = 0' build/sequencer_tb.log && grep -qx 'unknown_outputs = 0' build/sequencer_tb.log
 
-signoff: netlist build/layout/tap_array.gds
+signoff: netlist build/layout/tap_array.gds | need-sim
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	    signoff run $$config || status=1; \
+	    signoff run $(CORES) $$config || status=1; \
 	done; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 check: netlist test layout signoff
