@@ -36,6 +36,15 @@ def average(time, values, start, end):
     return float((up_to(end) - up_to(start)) / (end - start))
 
 
+def longest_run(decisions):
+    """Length of the longest run of equal decisions."""
+    values = np.asarray(decisions)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError("no decisions to count runs in")
+    ends = np.concatenate([[-1], np.flatnonzero(values[1:] != values[:-1]), [values.size - 1]])
+    return int(np.max(np.diff(ends)))
+
+
 def figures(wave, vdd, vref, expected):
     time = wave["time"]
     half = vdd / 2
@@ -75,6 +84,7 @@ def figures(wave, vdd, vref, expected):
         "vref_ua": current_vref * 1e6,
         "power_mw": (current_vdd * vdd + current_vref * vref) * 1e3,
         "x_peak_v": float(np.max(np.abs(wave["v(xdut.outn)"] - wave["v(xdut.outp)"])[inside])) / 2,
+        "longest_run": longest_run(record["bits"][history:]),
     }
 
 

@@ -55,10 +55,13 @@ def main():
         image = model.compile_model(folder)
         run = model.run(image, parameters, model.dc_stimulus(vin_fs), folder / "model.txt")
         recovered = model.recover(run, vref)
+        model_run_length = recover.longest_run(model.decisions(run, recover.WINDOW))
     except (OSError, ValueError, RuntimeError, model.ModelError) as error:
         sys.exit(f"wakeup: {error}")
     print(f"model_recovered_fs = {recovered:.6g}")
     print(f"model_gap_pct_fs = {abs(recovered - values['recovered_fs']) * 100:.6g}")
+    print(f"model_longest_run = {model_run_length}")
+    print(f"run_margin = {model_run_length + 1 - values['longest_run']}")
 
 
 if __name__ == "__main__":

@@ -243,9 +243,15 @@ solver. Its ordering then filled in 56725 entries against 8261 at typical. One s
 alone at ss and -40 C needs gmin stepping for its operating point and produces NaN in its first
 Newton iterations, which a 1 pS shunt at each node removes. The whole-modulator decks use the KLU
 solver, which factors the same matrix in 0.45 s for the first 0.6 us against 41 s. Every bench
-also keeps the 1 pS shunt at each node (rshunt = 1e12 in the sign-off configuration), for the
-same reason and because each rppd body of the extracted array is a net joined only by
-capacitors; the shunts draw about 4 nA in all.
+also keeps the 1 pS shunt at each node (rshunt = 1e12 in the sign-off configuration) for the
+same reason. The shunts draw about 4 nA in all. In the extracted netlist that signoff simulates,
+every one of the 172 rppd has its body on vss, and no net of the array is joined to the rest
+only by capacitors (the tap_weights run of signoff sim at typical, netlists/tap_array.spice), so
+the array itself gives the shunts no reason. The standard cells still do: the quantizer bench at
+slow_cold (StrongARM, NOR latch, clock path and the first chain flip-flop, no KLU) took 98 s of
+CPU without the shunts and 72 s with them, with the same figures (0 capture errors, decision
+1.887 and 1.884 ns), and both runs needed gmin stepping for their operating point (signoff sim
+quantizer --corner slow_cold, with the shunts removed from a copy of the configuration).
 
 CPU time of the whole-modulator runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1043,10 +1049,11 @@ Tap array layout
    * - With the extracted array, the wake-up run at typical had not finished when its
        30 minute time-out ended it (signoff sim, wakeup, typical). The schematic run took
        18.0 minutes in CI.
-     - Magic's capacitance extraction keeps each rppd body as a net joined to the rest only by
-       capacitors (168 nets, about 42 fF each to the substrate). In a 5 us cut of the same deck
-       these floating nets held the transient to steps of about 50 ps, and it had reached only
-       1.29 us after about 4 minutes.
+     - Taken then to be floating rppd bodies, each a net joined to the rest only by capacitors
+       (168 nets, about 42 fF each to the substrate), which held a 5 us cut of the same deck to
+       steps of about 50 ps; it had reached only 1.29 us after about 4 minutes. That cause does
+       not hold as written: the extracted netlist that signoff simulates puts every rppd body on
+       vss and leaves no net joined only by capacitors. The slow steps were not traced further.
      - rshunt = 1e12 in the [spice] options of signoff/gotfir.toml, which gives every node
        1 TOhm to ground. It raised the power-down current at fast_hot by 1 nA (0.8669 to
        0.8679 uA, powerdown bench).

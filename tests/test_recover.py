@@ -88,3 +88,27 @@ def test_garbled_wave_file_fails(tmp_path):
 def test_average_is_exact_for_a_ramp():
     time = np.array([0.0, 1.0, 2.0, 4.0])
     assert recover.average(time, 3 * time, 0.5, 3.0) == pytest.approx(3 * 1.75)
+
+
+@pytest.mark.parametrize("decisions, expected", [
+    ([1, 1, 1, -1, 1, 1, 1, 1, -1], 4),
+    ([-1, 1, 1, 1, 1, -1, 1, 1, 1], 4),
+    ([1, -1, 1, -1], 1),
+    ([-1, -1, -1, -1, -1], 5),
+    ([1, 1, -1, -1, -1], 3),
+    ([-1, -1, -1, 1, 1], 3),
+])
+def test_longest_run(decisions, expected):
+    assert recover.longest_run(decisions) == expected
+
+
+def test_longest_run_needs_decisions():
+    with pytest.raises(ValueError):
+        recover.longest_run([])
+
+
+def test_longest_run_of_a_synthetic_run():
+    # at +0.5 FS the ideal loop repeats three ones and a zero, at -0.5 FS three zeros and a one
+    for level, run in ((0.5, 3), (-0.5, 3), (0.25, 2), (0.8, 9)):
+        _, values = recover.figures(synthetic(level), VDD, VREF, level)
+        assert values["longest_run"] == run
