@@ -1002,6 +1002,38 @@ OSDI warnings 'V(i1,c) voltage is greater than specified by vmax' from the rppd 
 array in the slow_cold runs all come from the operating point, before gmin stepping, and not
 from the transient. Which device's equations first diverged at 11.8014 us was not traced.
 
+The run without the holds was repeated once outside CI, with the clock of scripts/clock.py
+written with no holds, the default solver and itl4 = 50, and the quantizer, clock gate, chain,
+tap gate and integrator nodes saved (signoff sim wakeup --corner slow_cold --at vin_fs=0.8 on a
+copy of commit b7fedb9, 22 minutes of wall time). It reproduced the first run to the digit:
+0.565% FS, integrator peak 0.207 V, 19 cycles of ones from 22.9 us. The saved nodes show the
+cause:
+
+- At the rising edge at 22.8 us the comparator input (sa - sb) was +0.32 mV. The StrongARM
+  stayed balanced, both outputs near 0.55 V, for about 15 ns, and the NOR latch's q sat near
+  0.5 V until it resolved to zero 16 ns after the edge, 34 ns before the chain samples it. A
+  decision of zero at +0.32 mV lies within the comparator's offset and costs nothing.
+- 14.5 ns after that edge, with the chain's clock low and no edge on it, the first chain
+  flip-flop's output fell from 1.08 V to zero within one accepted time step of 1.07 ns. At the
+  falling edge the second stage took that zero and the first stage the new decision, so two
+  zeros entered the chain (00111111 where 01111111 was due). The DAC fed back one extra tap
+  set for eight cycles, the integrator rose to 0.414 V differential, and the loop needed 19
+  cycles of ones to return.
+- An sg13g2_dfrbp_1 has no path from D to Q while its clock is low, because the transmission
+  gate in front of its slave latch is off. One flip-flop with its two parking NANDs, holding a
+  one while its D input sat at 0.5 V for 15 ns with the clock low, kept its bit at slow_cold
+  with time steps of 10 ps and with steps of up to 10 ns (a deck of those three cells run
+  through signoff sim at slow_cold).
+
+The excursion is therefore the solver's: over a long step, Newton converged to the other state
+of a latch whose input node was moving, and the step was accepted. No block stalled. The holds
+after each rise and KLU changed the trajectory so that no run since has met the same event,
+which is no proof that none can. The decision_runs row (the longest run of equal decisions after
+valid, no more than the model's at the same corner and input plus one) now fails any wake-up run
+in which the chain loses a bit this way, and the integrator_swing row fails one whose integrator
+leaves 0.08 V per side, so such a run can no longer pass with only its recovered error inside
+1% FS.
+
 At slow_cold the recovered error grows about in proportion to the input, 0.107% FS at +0.5 FS and
 0.189% FS at +0.8 FS, and the integrator peaks at 0.085 V, well inside its swing: with the
 feedforward resistor the integrator does not clip at the end of the range.
