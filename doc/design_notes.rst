@@ -1030,8 +1030,8 @@ of a latch whose input node was moving, and the step was accepted. No block stal
 after each rise and KLU changed the trajectory so that no run since has met the same event,
 which is no proof that none can. The decision_runs row (the longest run of equal decisions after
 valid, no more than the model's at the same corner and input plus one) now fails any wake-up run
-in which the chain loses a bit this way, and the integrator_swing row fails one whose integrator
-leaves 0.08 V per side, so such a run can no longer pass with only its recovered error inside
+in which the chain loses a bit this way within the 256 cycles after valid, and the
+integrator_swing row fails one whose integrator leaves 0.08 V per side there, so such a run can no longer pass with only its recovered error inside
 1% FS.
 
 At slow_cold the recovered error grows about in proportion to the input, 0.107% FS at +0.5 FS and
