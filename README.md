@@ -138,24 +138,35 @@ same estimator and prints model_gap_pct_fs.
 The kit is read from `$PDK_ROOT/ihp-sg13g2` and the OpenROAD flow from `$FLOW_HOME`. ngspice,
 xschem, netgen, Magic, Yosys, Icarus Verilog, OpenROAD and the sign-off command `signoff` must be
 on the PATH, and Python 3 needs numpy, pytest, matplotlib (for `make datasheet`) and the klayout
-module (the Makefile's KLAYOUT_PYTHON names another interpreter that has it).
-`make figures` also needs rsvg-convert (Debian's librsvg2-bin) and pngquant.
+module (the Makefile's KLAYOUT_PYTHON names another interpreter that has it). `make figures` also
+needs rsvg-convert (Debian's librsvg2-bin) and pngquant. .ci/run installs the Debian and Python
+packages among these. Each target first checks for the kit, tools and modules that it uses
+(scripts/need.sh) and stops with a message that names whatever is missing.
 
 ```
-make typ VIN=0.25 PD=0     # whole modulator at typical, prints the density of ones and the supply current
+make help                  # the targets and their typical times
+make typ VIN=0.25 PD=0     # whole modulator at typical, prints the recovered input and its error
 make check                 # the test command: unit tests, then signoff run on every configuration
 ```
 
 `make typ` takes VIN in units of full scale (-1 to +1, the differential reference rail) and PD
-as 0 or 1; with PD=1 it runs the power-down bench at typical instead. A value that is not a
-number or lies out of range stops with an error before any simulation starts. `make corners`
+as 0 or 1. A value that is not a number or lies out of range stops with an error before anything
+is built. It builds the netlists and the tap array layout, prints a line as each phase starts,
+runs the typical bench at VIN in build/signoff/typ, and ends with the figures of that run, each
+line naming the level: valid time, density of ones, supply and reference currents, power, the
+integrator's peak, the longest run of equal decisions, and the recovered input with its error
+against VIN. With PD=1 it runs the power-down bench at typical and 27 C instead. `make corners`
 runs every bench at every corner, `make mc` runs the 50-sample mismatch sets of psrr,
 tap_weights and ota_loop, `make netlist` writes every netlist under build/, `make figures`
 redraws the OTA figure in doc/ from its schematic, and `make clean` removes build/.
 `make layout` draws the tap array (see Layout), `make model` runs the model bench at every
 corner (see Real-number model), and `make datasheet` writes doc/datasheet.md and its plots from
 the last `signoff run signoff/gotfir.toml` (DATASHEET_RUN names another run folder). JOBS=N limits
-a designer run to N cores.
+every signoff call of a target to N cores.
+
+Generated files are committed beside their generators (scripts/taps.py, scripts/clock.py and
+scripts/mksch.tcl). Make writes each into build/generated and replaces the committed copy only
+when its text differs, so a fresh clone rewrites none of them.
 
 Longer runs are kept out of CI, and the design notes record their figures. `make psrr-zeros`
 runs psrr with the DAC held at all zeros, 50 samples at slow_cold. `make crossings` runs the
