@@ -66,7 +66,8 @@ def figures(wave, vdd, vref, expected):
     bits = np.interp(window_edges + 0.75 * PERIOD, time, wave["v(dout)"])
     if np.any(np.abs(bits - half) < 0.25 * vdd):
         raise ValueError("dout is between levels where it is sampled")
-    x = np.interp([edges[first], edges[first + WINDOW]], time, wave["v(xdut.outn)"] - wave["v(xdut.outp)"])
+    x_edges = np.interp(edges[first:first + WINDOW + 1], time, wave["v(xdut.outn)"] - wave["v(xdut.outp)"])
+    x = x_edges[[0, -1]]
     record = {"window": WINDOW, "period": PERIOD, "tau": taps.RIN * taps.CINT, "full_scale": vref,
               "x_start": x[0], "x_end": x[1], "bits": [1 if bit > half else -1 for bit in bits]}
     recovered = estimator.recover_record(record, taps.design()["realized"])
@@ -84,6 +85,7 @@ def figures(wave, vdd, vref, expected):
         "vref_ua": current_vref * 1e6,
         "power_mw": (current_vdd * vdd + current_vref * vref) * 1e3,
         "x_peak_v": float(np.max(np.abs(wave["v(xdut.outn)"] - wave["v(xdut.outp)"])[inside])) / 2,
+        "x_edge_peak_v": float(np.max(np.abs(x_edges))) / 2,
         "longest_run": longest_run(record["bits"][history:]),
     }
 

@@ -56,11 +56,13 @@ def main():
         run = model.run(image, parameters, model.dc_stimulus(vin_fs), folder / "model.txt")
         recovered = model.recover(run, vref)
         model_run_length = recover.longest_run(model.decisions(run, recover.WINDOW))
+        model_peak = model.integrator_peak(run, recover.WINDOW) * vref / 2
     except (OSError, ValueError, RuntimeError, model.ModelError) as error:
         sys.exit(f"wakeup: {error}")
     print(f"model_recovered_fs = {recovered:.6g}")
     print(f"model_gap_pct_fs = {abs(recovered - values['recovered_fs']) * 100:.6g}")
     print(f"model_longest_run = {model_run_length}")
+    print(f"model_x_edge_peak_v = {model_peak:.6g}")
     print(f"run_margin = {model_run_length + 1 - values['longest_run']}")
 
 

@@ -145,6 +145,16 @@ def decisions(record, count):
     return 2 * bits - 1
 
 
+def integrator_peak(record, count):
+    """Largest magnitude of the integrator output, in full scale, at the `count` + 1 edges from
+    the first edge with valid high."""
+    first = record["first"]
+    values = record["integrator"][first:first + count + 1]
+    if len(values) != count + 1:
+        raise ModelError(f"the record holds {len(values)} integrator samples after valid, not {count + 1}")
+    return float(np.max(np.abs(values)))
+
+
 def recover(record, vref=1.0):
     """The estimator on the 256 cycles from the first edge with valid high, as on transistors."""
     history = taps.TAPS

@@ -1,5 +1,6 @@
 import re
 
+import numpy as np
 import pytest
 
 import model_run
@@ -67,3 +68,12 @@ def test_plusargs_name_every_figure_that_the_blocks_require(capsys):
     assert model_run.main(["--plusargs"]) == 0
     printed = {word[1:].split("=")[0] for word in capsys.readouterr().out.split()}
     assert required <= printed
+
+
+def test_integrator_peak_takes_the_largest_magnitude_after_valid():
+    record = {"first": 2, "integrator": np.array([0.9, -0.9, 0.1, -0.3, 0.2, 0.25, -0.7])}
+    assert model_run.integrator_peak(record, 3) == pytest.approx(0.3)
+    assert model_run.integrator_peak({"first": 2, "integrator": -record["integrator"]}, 3) == pytest.approx(0.3)
+    assert model_run.integrator_peak(record, 4) == pytest.approx(0.7)
+    with pytest.raises(model_run.ModelError):
+        model_run.integrator_peak(record, 5)

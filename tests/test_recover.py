@@ -112,3 +112,14 @@ def test_longest_run_of_a_synthetic_run():
     for level, run in ((0.5, 3), (-0.5, 3), (0.25, 2), (0.8, 9)):
         _, values = recover.figures(synthetic(level), VDD, VREF, level)
         assert values["longest_run"] == run
+
+
+def test_edge_peak_is_half_the_largest_differential_output_at_the_edges():
+    wave = synthetic(0.5)
+    _, values = recover.figures(wave, VDD, VREF, 0.5)
+    weights = taps.design()["realized"]
+    _, _, states = taps.simulate(0.5, weights, taps.compensation_taps(weights), 0.2, 320)
+    assert values["x_edge_peak_v"] <= values["x_peak_v"] + 1e-12
+    assert values["x_edge_peak_v"] == pytest.approx(np.max(np.abs(states[42:]) * VREF) / 2, rel=0.2)
+    _, swapped = recover.figures(synthetic(0.5, swap=True), VDD, VREF, 0.5)
+    assert swapped["x_edge_peak_v"] == pytest.approx(values["x_edge_peak_v"])
