@@ -3,8 +3,9 @@
 
 The window is the four-term Blackman-Harris, whose sidelobes lie below -92 dB, so neither a
 tone off its bin nor the shaped noise above the band leaks into it. Noise and distortion are
-every bin of the band outside DC and the tone's main lobe. Bins that these two take are not
-counted, which leaves out about 6% of white noise in a band of 262 bins.
+every bin of the band outside DC and the tone's main lobe. Their mean power is taken over the
+bins that DC and the lobe leave, then counted for every bin of the band, so white noise reads its
+full power (246 of 262 bins counted in 10 kHz of a 262144-point record at 10 MHz).
 """
 
 import math
@@ -35,21 +36,28 @@ def sndr(samples, rate, band, tone_bin=None):
     edge = int(band * points / rate)
     if edge < 4 * LOBE:
         raise SpectrumError(f"a band of {edge} bins is too narrow for the window")
+    first = lowest_bin()
     shape = window(points)
     power = np.abs(np.fft.rfft((values - values.mean()) * shape)) ** 2
     power *= 2 / (points * np.sum(shape ** 2))
     if tone_bin is None:
-        tone_bin = LOBE + 1 + int(np.argmax(power[LOBE + 1:edge + 1]))
+        tone_bin = first + int(np.argmax(power[first:edge + 1]))
     if not (LOBE < tone_bin - LOBE and tone_bin + LOBE <= edge):
         raise SpectrumError(f"the tone at bin {tone_bin} is not inside the band of {edge} bins")
     lobe = slice(tone_bin - LOBE, tone_bin + LOBE + 1)
     signal = power[lobe].sum()
-    band_power = power[LOBE + 1:edge + 1].sum()
-    noise = band_power - signal
+    band_power = power[first:edge + 1].sum()
+    counted = edge - first + 1 - (2 * LOBE + 1)
+    noise = (band_power - signal) * edge / counted
     if signal <= 0 or noise <= 0:
         raise SpectrumError("the record holds no tone or no noise in the band")
     return {"sndr_db": 10 * math.log10(signal / noise), "signal_dbfs": 10 * math.log10(2 * signal),
-            "tone_bin": tone_bin, "band_bins": edge}
+            "tone_bin": tone_bin, "band_bins": edge, "counted_bins": counted}
+
+
+def lowest_bin():
+    """The first bin counted as noise, the first outside DC and its lobe."""
+    return LOBE + 1
 
 
 def coherent_bin(frequency, rate, points):

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 import spectrum
+from spectrum import COEFFICIENTS
 
 POINTS, RATE = 262144, 10e6
 
@@ -57,3 +58,22 @@ def test_short_missing_or_empty_records_fail(record):
 def test_tone_outside_the_band_fails():
     with pytest.raises(spectrum.SpectrumError):
         spectrum.sndr(tone(0.5, 27, 1e-4), RATE, 10e3, 300)
+
+
+def test_flat_noise_reads_its_full_band_power():
+    # An impulse at the middle of the record, where the window is exactly 1, has a flat spectrum
+    # with the same power in every bin, and it adds nothing to the tone's lobe.
+    amplitude, height, edge = 0.5, 0.02, 262
+    record = tone(amplitude, 27)
+    record[POINTS // 2] += height
+    mean_square = COEFFICIENTS[0] ** 2 + sum(value ** 2 for value in COEFFICIENTS[1:]) / 2
+    per_bin = 2 * height ** 2 / (POINTS ** 2 * mean_square)
+    expected = 10 * math.log10((amplitude ** 2 / 2 + 11 * per_bin) / (edge * per_bin))
+    result = spectrum.sndr(record, RATE, 10e3, 27)
+    assert result["band_bins"] == edge and result["counted_bins"] == 246
+    assert result["sndr_db"] == pytest.approx(expected, abs=0.01)
+
+
+def test_lowest_bin_lies_outside_the_dc_lobe():
+    assert spectrum.lowest_bin() == spectrum.LOBE + 1
+    assert spectrum.lowest_bin() * RATE / POINTS == pytest.approx(228.88, abs=0.01)
