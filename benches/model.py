@@ -23,15 +23,19 @@ SEED = 1
 SUPPLY_NOISE_MV = 10.0
 
 
-def stimulus(jitter_ns=JITTER_NS, points=POINTS):
+def stimulus(jitter_ns=JITTER_NS, points=POINTS, noise=None, vref_noise_nv=0.0):
+    """The tone with jitter and supply noise, and circuit noise of noise = (white_nv, corner_hz) at the source."""
     tone = spectrum.coherent_bin(TONE_HZ, model.RATE, points)
+    white_nv, corner_hz = noise or (0.0, 0.0)
     return tone, {"dc_fs": 0.0, "amplitude_fs": AMPLITUDE_FS, "frequency_hz": tone * model.RATE / points,
-                  "jitter_ns": jitter_ns, "supply_noise_mv": SUPPLY_NOISE_MV, "cycles": points + 1, "seed": SEED}
+                  "jitter_ns": jitter_ns, "supply_noise_mv": SUPPLY_NOISE_MV, "supply_offset_mv": 0.0,
+                  "vref_noise_nv": vref_noise_nv, "noise_white_nv": white_nv, "noise_corner_hz": corner_hz,
+                  "cycles": points + 1, "seed": SEED}
 
 
-def conversion(image, parameters, folder, name, jitter_ns=JITTER_NS, points=POINTS):
+def conversion(image, parameters, folder, name, jitter_ns=JITTER_NS, points=POINTS, noise=None, vref_noise_nv=0.0):
     """SNDR and tone level of one run, and its decisions."""
-    tone, settings = stimulus(jitter_ns, points)
+    tone, settings = stimulus(jitter_ns, points, noise, vref_noise_nv)
     record = model.run(image, parameters, settings, Path(folder) / f"{name}.txt")
     bits = model.decisions(record, points)
     return spectrum.sndr(bits, model.RATE, BAND_HZ, tone), bits

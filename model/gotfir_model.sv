@@ -1,9 +1,11 @@
 `timescale 1ns / 1fs
 
-// the macro's ports, with the differential input at the source and the supply deviation as reals
+// the macro's ports, with the differential input at the source and the deviations of the supply
+// and of the reference rail, in V, as reals
 module gotfir_model (
     input  real  source,
     input  real  supply,
+    input  real  reference,
     input  logic clk,
     input  logic pd,
     output logic dout,
@@ -52,6 +54,7 @@ module gotfir_model (
   summer summer (
       .integrator(integrator_out),
       .pin(pin),
+      .reference(reference),
       .chain(chain),
       .run(run),
       .q(q)
@@ -67,6 +70,7 @@ module gotfir_model (
       .chain_clk(chain_clk),
       .run(run),
       .decision(decision),
+      .reference(reference),
       .chain(chain),
       .feedback(feedback),
       .dout(dout)

@@ -2,9 +2,10 @@
 
 // x is the differential output (outn - outp) over full scale. Between events every input is
 // constant, so each step is solved exactly:
-//   tau dx/dt     = pin - feedback + 2 (offset + supply / psrr) / vref - 2 x / gain
+//   tau dx/dt     = pin - feedback + (2 offset + supply / psrr) / vref - 2 x / gain
 //   lag dout/dt   = x - out,  lag = 1 / (2 pi ugb)
-// The factor 2 is the noise gain at the virtual ground, Rin against Rin and the taps.
+// The factor 2 on the offset is the noise gain at the virtual ground, Rin against Rin and the
+// taps. The supply term has none, because the psrr bench already refers it to the input.
 module integrator (
     input  logic clk,
     input  logic enable,
@@ -61,7 +62,7 @@ module integrator (
         state = settled + (state - settled) * decay(step, slow_ns);
       end
     end
-    drive = pin - feedback + 2.0 * (offset_mv * 1e-3 + supply * rejection) / vref;
+    drive = pin - feedback + (2.0 * offset_mv * 1e-3 + supply * rejection) / vref;
   end
 
 endmodule

@@ -22,6 +22,8 @@ PERIOD = 100e-9
 RATE = 1 / PERIOD
 RELEASE_NS = 205
 WINDOW = 256
+# noise values written beyond the decisions, for the wake-up ahead of valid
+NOISE_MARGIN = 1024
 SOURCE_OHM = 50
 FAILURE = re.compile(r"^(ERROR|FATAL|error|sorry)|\$fatal|FATAL", re.M)
 
@@ -85,10 +87,29 @@ def nrz_parameters(values):
     return result
 
 
+STIMULUS = ("dc_fs", "amplitude_fs", "frequency_hz", "jitter_ns", "supply_noise_mv", "supply_offset_mv",
+            "vref_noise_nv", "noise_white_nv", "noise_corner_hz", "cycles", "seed")
+
+
 def dc_stimulus(level):
-    """A DC input with a clean clock and supply, over the estimator's window."""
+    """A DC input with a clean clock, supply and reference and no circuit noise, over the estimator's window."""
     return {"dc_fs": level, "amplitude_fs": 0, "frequency_hz": 0, "jitter_ns": 0, "supply_noise_mv": 0,
+            "supply_offset_mv": 0, "vref_noise_nv": 0, "noise_white_nv": 0, "noise_corner_hz": 0,
             "cycles": WINDOW + 1, "seed": 1}
+
+
+def noise_sequence(white_nv, corner_hz, count, seed, period=PERIOD):
+    """count values in V, one a period, of seeded noise whose one-sided density is
+    white^2 (1 + corner / f), shaped in the frequency domain. DC is left out."""
+    if white_nv < 0 or corner_hz < 0 or not math.isfinite(white_nv + corner_hz):
+        raise ModelError(f"noise of {white_nv:g} nV/rtHz with a corner at {corner_hz:g} Hz can't be drawn")
+    points = 1 << max(count - 1, 1).bit_length()
+    frequency = np.fft.rfftfreq(points, period)
+    density = np.zeros(len(frequency))
+    density[1:] = (white_nv * 1e-9) ** 2 * (1 + corner_hz / frequency[1:])
+    # a value held for one period has the density 2 sigma^2 T below the band edge
+    shaped = np.fft.rfft(np.random.default_rng(seed).standard_normal(points)) * np.sqrt(density / (2 * period))
+    return np.fft.irfft(shaped, points)[:count]
 
 
 def plusargs(arguments):
@@ -96,15 +117,22 @@ def plusargs(arguments):
 
 
 def run(image, parameters, stimulus, output):
-    """Run the model; stimulus holds dc_fs, amplitude_fs, frequency_hz, jitter_ns, supply_noise_mv, cycles, seed."""
+    """Run the model; stimulus holds every name of STIMULUS. Circuit noise of noise_white_nv and
+    noise_corner_hz at the differential source is written beside output and read by the model."""
     arguments = {**parameters, "release_ns": RELEASE_NS, **stimulus}
-    missing = [name for name in ("dc_fs", "amplitude_fs", "frequency_hz", "jitter_ns", "supply_noise_mv", "cycles", "seed")
-               if name not in arguments]
+    missing = [name for name in STIMULUS if name not in arguments]
     if missing:
         raise ModelError(f"the stimulus lacks {', '.join(missing)}")
     if not all(math.isfinite(float(value)) for value in arguments.values()):
         raise ModelError("every model parameter must be a finite number")
-    command = ["vvp", "-n", str(image), *plusargs(arguments), f"+output={output}"]
+    noise = Path(output).with_suffix(".noise")
+    noise.unlink(missing_ok=True)
+    if stimulus["noise_white_nv"] > 0:
+        values = noise_sequence(stimulus["noise_white_nv"], stimulus["noise_corner_hz"],
+                                int(stimulus["cycles"]) + NOISE_MARGIN, int(stimulus["seed"]))
+        np.savetxt(noise, values / parameters["vref"], fmt="%.6e")
+    command = ["vvp", "-n", str(image), *plusargs(arguments), f"+output={output}",
+               f"+input_noise={noise if noise.exists() else 'none'}"]
     Path(output).unlink(missing_ok=True)
     result = subprocess.run(command, capture_output=True, text=True)
     log = result.stdout + result.stderr

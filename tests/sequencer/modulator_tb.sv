@@ -23,6 +23,7 @@ module modulator_tb;
   gotfir_model dut (
       .source(source),
       .supply(supply),
+      .reference(0.0),
       .clk(clk),
       .pd(pd),
       .dout(dout),
