@@ -12,10 +12,10 @@ import blocks  # noqa: E402
 import model_run as model  # noqa: E402
 import spectrum  # noqa: E402
 
-POINTS = 262144
+POINTS = model.RECORD_POINTS
 TONE_HZ = 1e3
 AMPLITUDE_FS = 0.5
-BAND_HZ = 10e3
+BAND_HZ = model.BAND_HZ
 JITTER_NS = 2.0
 SEED = 1
 

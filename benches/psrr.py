@@ -239,6 +239,56 @@ def track(folder, deck, name, start, limit, step, count):
     raise ValueError(f"the {name} sweep did not pass offset {found[-1][0]:g} V in {SWEEPS} runs")
 
 
+def search(folder, header, netlist, vcm, vref, temperature, code=1):
+    """Centre the held integrator: the last log, the offset at the source, the node voltages that
+    solved it and the full-scale input of the code. A search that fails raises ValueError."""
+    centre = vref if code == 1 else -vref
+    bracket = BRACKET if code == 1 else (-BRACKET[1], -BRACKET[0])
+
+    def deck(start, stop, step):
+        return sweep(header, netlist, vcm, centre, start, stop, step, code)
+
+    # centre guess at the corner temperature, with gmin stepping if source stepping fails
+    for stepping in ((0, 1), (1, 0)):
+        log, failed = run(folder, "guess", first_guess(header, netlist, vcm, centre, temperature, stepping, code),
+                          strict=False)
+        if not failed:
+            break
+    else:
+        raise ValueError(f"ngspice found no operating point at the centre guess, see {folder / 'guess.log'}")
+    nodes = [name for name, _ in nodesets(log)]
+    reached, output, solution = points(log, nodes, "temp-sweep")[-1]
+    if abs(reached - temperature) > 1e-6:
+        raise ValueError(f"the temperature sweep ended at {reached:g} C")
+    start = (0.0, output, solution)
+
+    # coarse sweep toward the sign change, then a fine one across the step that crossed
+    limit = bracket[1] if start[1] > 0 else bracket[0]
+    before, after = track(folder, deck, "bracket", start, limit, math.copysign(COARSE_STEP, limit), COARSE_POINTS)
+    before, after = track(folder, deck, "fine", before, after[0], (after[0] - before[0]) / FINE_POINTS, FINE_POINTS)
+
+    # false position, each point started from the solution interpolated between its neighbours
+    for attempt in range(ROUNDS):
+        share = before[1] / (before[1] - after[1])
+        offset = before[0] + (after[0] - before[0]) * share
+        guess = {node: volts + (after[2][node] - volts) * share for node, volts in before[2].items()}
+        log, _ = run(folder, "psrr", measure(header, netlist, vcm, centre, offset, guess, code=code), strict=False)
+        found = points(log, nodes)
+        if not found:
+            # Newton missed from the interpolated solution, so the neighbours are solved closer first
+            before, after = track(folder, deck, f"closer{attempt}", before, after[0],
+                                  (after[0] - before[0]) / FINE_POINTS, FINE_POINTS)
+            continue
+        middle = (offset, *found[0][1:])
+        if abs(middle[1]) < TOLERANCE:
+            return log, offset, guess, centre
+        if (middle[1] > 0) == (before[1] > 0):
+            before = middle
+        else:
+            after = middle
+    raise ValueError(f"the output was not centred after {ROUNDS} rounds of the search")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -247,52 +297,7 @@ def main():
 
     try:
         code = held_code(os.environ.get("SIGNOFF_DAC", "1"))
-        centre = vref if code == 1 else -vref
-        bracket = BRACKET if code == 1 else (-BRACKET[1], -BRACKET[0])
-
-        def deck(start, stop, step):
-            return sweep(header, netlist, vcm, centre, start, stop, step, code)
-
-        # centre guess at the corner temperature, with gmin stepping if source stepping fails
-        for stepping in ((0, 1), (1, 0)):
-            log, failed = run(folder, "guess", first_guess(header, netlist, vcm, centre, temperature, stepping, code),
-                              strict=False)
-            if not failed:
-                break
-        else:
-            raise ValueError(f"ngspice found no operating point at the centre guess, see {folder / 'guess.log'}")
-        nodes = [name for name, _ in nodesets(log)]
-        reached, output, solution = points(log, nodes, "temp-sweep")[-1]
-        if abs(reached - temperature) > 1e-6:
-            raise ValueError(f"the temperature sweep ended at {reached:g} C")
-        start = (0.0, output, solution)
-
-        # coarse sweep toward the sign change, then a fine one across the step that crossed
-        limit = bracket[1] if start[1] > 0 else bracket[0]
-        before, after = track(folder, deck, "bracket", start, limit, math.copysign(COARSE_STEP, limit), COARSE_POINTS)
-        before, after = track(folder, deck, "fine", before, after[0], (after[0] - before[0]) / FINE_POINTS, FINE_POINTS)
-
-        # false position, each point started from the solution interpolated between its neighbours
-        for attempt in range(ROUNDS):
-            share = before[1] / (before[1] - after[1])
-            offset = before[0] + (after[0] - before[0]) * share
-            guess = {node: volts + (after[2][node] - volts) * share for node, volts in before[2].items()}
-            log, _ = run(folder, "psrr", measure(header, netlist, vcm, centre, offset, guess, code=code), strict=False)
-            found = points(log, nodes)
-            if not found:
-                # Newton missed from the interpolated solution, so the neighbours are solved closer first
-                before, after = track(folder, deck, f"closer{attempt}", before, after[0],
-                                      (after[0] - before[0]) / FINE_POINTS, FINE_POINTS)
-                continue
-            middle = (offset, *found[0][1:])
-            if abs(middle[1]) < TOLERANCE:
-                break
-            if (middle[1] > 0) == (before[1] > 0):
-                before = middle
-            else:
-                after = middle
-        else:
-            raise ValueError(f"the output was not centred after {ROUNDS} rounds of the search")
+        log, _, _, centre = search(folder, header, netlist, vcm, vref, temperature, code)
         values = figures(log, centre)
     except ValueError as error:
         sys.exit(str(error))

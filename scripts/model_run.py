@@ -20,6 +20,8 @@ SOURCES = ["model/parameters.svh", "rtl/sequencer.sv", "model/input_network.sv",
            "model/gotfir_model.sv", "model/model_tb.sv"]
 PERIOD = 100e-9
 RATE = 1 / PERIOD
+RECORD_POINTS = 262144
+BAND_HZ = 10e3
 RELEASE_NS = 205
 WINDOW = 256
 # noise values written beyond the decisions, for the wake-up ahead of valid
