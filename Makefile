@@ -101,7 +101,7 @@ typ: typ-arguments netlist
 	fi
 
 corners: netlist
-	$(SIM) $(CONFIG) wakeup model ota_loop cm_loop bias_start quantizer powerdown tap_weights
+	$(SIM) $(CONFIG) wakeup model noise ota_loop cm_loop bias_start quantizer powerdown tap_weights
 
 mc: netlist
 	$(SIM) $(CONFIG) psrr tap_weights ota_loop

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
 import model_run as model  # noqa: E402
+import noise as circuit_noise  # noqa: E402
 import spectrum  # noqa: E402
 
 POINTS = model.RECORD_POINTS
@@ -55,9 +56,17 @@ def main():
         parameters = model.block_parameters(figures, vref)
         print("model parameters: " + " ".join(f"+{name}={value:.9g}" for name, value in parameters.items()))
 
+        # circuit noise at the source, an estimate from .noise of the held integrator
+        settings = blocks.corner(header)
+        found = circuit_noise.measure(header, netlist, folder / "noise", settings["vcm"], settings["vref"],
+                                      settings["temp"])
+        for name, value in found.items():
+            print(f"noise {name} = {value:.6g}")
+        noise = (found["white_nv"], found["corner_hz"])
+
         image = model.compile_model(folder)
-        fir, _ = conversion(image, parameters, folder, "fir")
-        nrz, _ = conversion(image, model.nrz_parameters(parameters), folder, "nrz")
+        fir, _ = conversion(image, parameters, folder, "fir", noise=noise)
+        nrz, _ = conversion(image, model.nrz_parameters(parameters), folder, "nrz", noise=noise)
     except (OSError, ValueError, model.ModelError, spectrum.SpectrumError) as error:
         sys.exit(f"model: {error}")
     print(f"tone_bin = {fir['tone_bin']}")

@@ -20,14 +20,17 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 import model_run  # noqa: E402
+import noise as circuit_noise  # noqa: E402
 import spectrum  # noqa: E402
+import vref_noise  # noqa: E402
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
 JITTERS_NS = (0.0, 1.0, 2.0, 3.0, 4.0, 5.0)
 SOURCES = {"sndr": "model", "sndr_stretch": "model", "tap_weight_error": "extracted array",
            "tap_sum_error": "extracted array", "sequencer_bench": "RTL and gates in Icarus",
            "sequencer_unknowns": "RTL and gates in Icarus", "sequencer_setup": "routed sequencer",
-           "sequencer_hold": "routed sequencer", "sequencer_routing": "routed sequencer"}
+           "sequencer_hold": "routed sequencer", "sequencer_routing": "routed sequencer",
+           "input_noise": "schematic, extracted tap array, .noise estimate"}
 PORTS = """| Port | Direction | Level | Function |
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | analog and logic supply |
@@ -110,26 +113,65 @@ def run_minutes(run):
 
 
 def jitter_point(arguments):
-    image, parameters, folder, nrz, jitter = arguments
+    image, parameters, noise, folder, nrz, jitter = arguments
     import model as bench
     values = model_run.nrz_parameters(parameters) if nrz else parameters
     name = f"{'nrz' if nrz else 'fir'}_{jitter:g}"
-    result, _ = bench.conversion(Path(image), values, folder, name, jitter)
+    result, _ = bench.conversion(Path(image), values, folder, name, jitter, noise=noise)
     return nrz, jitter, result["sndr_db"]
 
 
-def parameters_of(log):
-    line = re.search(r"(?m)^model parameters: (.*)$", log)
-    if not line:
-        raise DatasheetError("the model bench printed no parameters")
-    return {word.split("=")[0][1:]: float(word.split("=")[1]) for word in line.group(1).split()}
+def noise_plot(run, output):
+    """Input-referred density of the noise bench at every corner, and its in-band figures."""
+    figures = {}
+    figure_, axes = plot.subplots(figsize=(6.4, 3.6), dpi=100)
+    for corner in CORNERS:
+        folder = need(run / "spec/noise" / corner)
+        frequency, density = circuit_noise.read_spectrum(need(folder / "noise.dat").read_text())
+        log = need(folder / "command.log").read_text()
+        figures[corner] = {name: figure(log, name) for name in ("input_noise_uv", "density_1khz_nv", "white_nv",
+                                                               "corner_hz")}
+        axes.loglog(frequency, density * 1e9, label=f"{corner}, {figures[corner]['input_noise_uv']:.1f} uV rms")
+    axes.axvline(circuit_noise.LOWEST_HZ, color="grey", linestyle="--", linewidth=0.8)
+    axes.set(xlabel="frequency (Hz)", ylabel="nV/rtHz, differential",
+             title="input-referred noise, .noise estimate of the held integrator")
+    axes.legend()
+    figure_.tight_layout()
+    figure_.savefig(output / "datasheet_noise.png")
+    plot.close(figure_)
+    return figures
+
+
+def quiet_point(arguments):
+    image, log, folder = arguments
+    parameters, _ = vref_noise.read_bench(log)
+    return vref_noise.without_circuit_noise(Path(image), parameters, Path(folder))
+
+
+def reference_noise(run, scratch, jobs):
+    """sndr_db of the model bench and the model's SNDR without circuit noise at every corner, and
+    the vref noise that costs 1 dB at the corner of least SNDR."""
+    logs = {corner: need(run / "spec/model" / corner / "command.log").read_text() for corner in CORNERS}
+    folder = scratch / "vref"
+    folder.mkdir(parents=True, exist_ok=True)
+    image = model_run.compile_model(folder)
+    tasks = [(str(image), logs[corner], folder / corner) for corner in CORNERS]
+    for corner in CORNERS:
+        (folder / corner).mkdir(exist_ok=True)
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        quiet = list(pool.map(quiet_point, tasks))
+    sndr = {corner: (figure(logs[corner], "sndr_db"), value) for corner, value in zip(CORNERS, quiet)}
+    worst = min(CORNERS, key=lambda corner: sndr[corner][0])
+    parameters, noise = vref_noise.read_bench(logs[worst])
+    found = vref_noise.search(vref_noise.model_sndr(image, parameters, noise, folder))
+    return worst, sndr, found
 
 
 def plots(run, output, scratch, jobs):
     import model as bench
     model_folder = need(run / "spec/model/typical")
     log = need(model_folder / "command.log").read_text()
-    parameters = parameters_of(log)
+    parameters, noise = vref_noise.read_bench(log)
 
     # spectrum of the sign-off run
     record = model_run.read_run(need(model_folder / "fir.txt"), bench.POINTS + 1)
@@ -148,7 +190,7 @@ def plots(run, output, scratch, jobs):
     # sndr against jitter, FIR and NRZ on the same model
     scratch.mkdir(parents=True, exist_ok=True)
     image = model_run.compile_model(scratch)
-    tasks = [(str(image), parameters, scratch, nrz, jitter) for nrz in (False, True) for jitter in JITTERS_NS]
+    tasks = [(str(image), parameters, noise, scratch, nrz, jitter) for nrz in (False, True) for jitter in JITTERS_NS]
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         points = list(pool.map(jitter_point, tasks))
     figure_, axes = plot.subplots(figsize=(6.4, 3.6), dpi=100)
@@ -189,6 +231,8 @@ def write(run, output, scratch, jobs):
     report = json.loads(need(run / "report.json").read_text())
     specs, table = rows(run)
     points, result = plots(run, output, scratch, jobs)
+    noise = noise_plot(run, output)
+    worst, sndr, reference = reference_noise(run, scratch, jobs)
     powerdown = need(run / "spec/powerdown/fast_hot_temp_85/run.log").read_text()
     minutes = run_minutes(run)
     commit = commit_of(run)
@@ -243,8 +287,9 @@ def write(run, output, scratch, jobs):
         "current and is not in the power-down row.",
         "",
         "The SNDR runs hold 0.5 FS at the source at 1029.97 Hz (bin 27 of 262144), 2 ns rms of white "
-        "jitter on every clock edge and 10 mV rms of white supply noise, and the spectrum is taken with a "
-        "four-term Blackman-Harris window.",
+        "jitter on every clock edge, 10 mV rms of white supply noise and the circuit noise of the noise "
+        "bench at the same corner (see Noise), and the spectrum is taken with a four-term Blackman-Harris "
+        "window.",
         "",
         "## Curves",
         "",
@@ -255,6 +300,30 @@ def write(run, output, scratch, jobs):
         f"{jitter[(True, 5.0)]:.1f} dB (model at typical, block figures of the same run).",
         "",
         "![sndr against jitter](datasheet_jitter.png)",
+        "",
+        "## Noise",
+        "",
+        "ngspice's devices are silent in transient and it has no periodic noise analysis, so the circuit "
+        "noise is an estimate from .noise of the integrator held at its centre with the DAC at all ones, "
+        "its tap array, drivers, summing network, OTA and bias around it. It is referred to the "
+        "differential source behind the two 50 ohm resistors and integrated from the lowest bin that the "
+        f"SNDR counts ({circuit_noise.LOWEST_HZ:.0f} Hz) to 10 kHz. The model adds a seeded sequence of "
+        "the fitted density at its source, so the SNDR rows include it.",
+        "",
+        "| Corner | In band, uV rms | At 1 kHz, nV/rtHz | White, nV/rtHz | 1/f corner, kHz | SNDR | SNDR without circuit noise |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    lines += [f"| {corner} | {noise[corner]['input_noise_uv']:.1f} | {noise[corner]['density_1khz_nv']:.0f} | "
+              f"{noise[corner]['white_nv']:.0f} | {noise[corner]['corner_hz'] / 1e3:.1f} | {sndr[corner][0]:.2f} dB | "
+              f"{sndr[corner][1]:.2f} dB |" for corner in CORNERS]
+    lines += [
+        "",
+        "![input-referred noise](datasheet_noise.png)",
+        "",
+        f"White noise on vref of {reference['vref_noise_nv']:.0f} nV/rtHz "
+        f"({reference['vref_noise_nv'] * 0.1:.0f} uV rms in 10 kHz) costs 1 dB of SNDR at {worst}, "
+        f"{reference['baseline_db']:.2f} dB against {reference['sndr_db']:.2f} dB (model, "
+        "scripts/vref_noise.py on the model bench of the same run).",
         "",
         "![wake-up](datasheet_wakeup.png)",
         "",
@@ -282,7 +351,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         write(Path(args.run), Path(args.output), Path(args.scratch), args.jobs)
-    except (DatasheetError, model_run.ModelError, spectrum.SpectrumError, OSError, KeyError) as error:
+    except (DatasheetError, model_run.ModelError, spectrum.SpectrumError, vref_noise.SearchError, OSError, KeyError,
+            ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     return 0
