@@ -1207,3 +1207,158 @@ model ...sg13g2_lv_nmos_psp', because it wrote a .spiceinit of its own into the 
 ngspice read instead of signoff's start-up file and so loaded no OSDI models. The command now
 writes none. The model's clock block was first named clocking, a SystemVerilog keyword, which
 Icarus rejects, so it is clock_path.
+
+Circuit noise
+-------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the circuit
+noise of the modulator is an estimate from .noise. The noise bench (benches/noise.py) centres
+the held integrator with the search of the psrr bench (DAC at all ones, tap array, drivers,
+comp_sum, OTA, bias and the two 50 ohm sources) and then runs .noise from 10 Hz to 10 kHz at 20
+points a decade. The noise is referred to the differential source behind the 50 ohm resistors
+(voffset), not to the pins. In the held state the integrator output reaches the pins through
+Rs and Rff of comp_sum, so at low frequency the pins move more than the source, and a figure
+referred to the pins would read low. The in-band figure is integrated from 228.9 Hz, the lowest
+bin that the SNDR counts (bin 6 of the 262144-point record at 10 MHz), to 10 kHz, each step of
+the spectrum taken as a power law.
+
+Schematic with the extracted tap array, ``signoff sim signoff/gotfir.toml noise --corner
+CORNER`` (build/work/noise_CORNER), commit 5acc393:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - In band, uV rms
+     - 10 Hz, nV/rtHz
+     - 1 kHz, nV/rtHz
+     - 10 kHz, nV/rtHz
+     - White, nV/rtHz
+     - 1/f corner
+     - CPU
+   * - typical
+     - 12.20
+     - 1840
+     - 190
+     - 74.4
+     - 46.3
+     - 15.8 kHz
+     - 8 s
+   * - slow_cold
+     - 11.00
+     - 1652
+     - 171
+     - 67.5
+     - 42.8
+     - 14.9 kHz
+     - 10 s
+   * - fast_hot
+     - 12.90
+     - 1951
+     - 201
+     - 78.3
+     - 48.3
+     - 16.3 kHz
+     - 11 s
+
+White level and corner are a fit of white^2 (1 + corner / f) to the power density from 228.9 Hz
+to 10 kHz, with each point's error taken relative to it. The fit gives the in-band figure to
+within 0.01%. A .noise run of the typical deck at 1 kHz with a contribution summary (run by hand
+on a copy of the bench's deck) put 75% of the output noise power in the input pair (XM1, XM2,
+160/1 um), 16% in the first-stage loads (XM3, XM4), 5% in the CMFB devices XM13 and XM14 and
+under 1% in each resistor. The white floor is near what Rin and the taps alone give (41 nV/rtHz
+for 2 x 25 kOhm at a noise gain of 2). The flicker noise of the input pair sets the in-band
+figure, so a chopped integrator would remove most of it.
+
+rppd and rhigh use the r3_cmc model, which adds a flicker term with current. A .noise run of a
+single 2 x 20 um rppd and rhigh of the kit with no bias (tests/test_resistor_noise.py) gave the
+short-circuit noise current of 4kT/R to within 0.1% at 27 C and 85 C: 6.589 nV/rtHz for
+2619 ohm of rppd against 6.589 nV/rtHz from 4kTR, and 15.37 nV/rtHz for the 14.26 kOhm rhigh.
+
+The row input_noise in signoff/gotfir.toml holds the in-band figure to 40 uV rms at every
+corner. Its limit is taken from the model without circuit noise at its worst corner. At
+slow_cold the model gives 70.52 dB against a tone of -6.05 dBFS (0.282 V rms at 0.8 V full
+scale), which is 84 uV rms of noise and distortion. A quarter of that power (42 uV rms) costs
+1 dB of SNDR, and 40 uV rms is kept. The estimate meets it with a margin of 27 uV rms at
+fast_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first noise run stopped with 'Noise input source voffset has no AC value'.
+     - .noise needs an AC magnitude on its input source, which the psrr circuit leaves at 0.
+     - The noise deck sets voffset's acmag to 1 before .noise.
+   * - A .noise run of one resistor wrote no noise vectors ('vector onoise_spectrum is not
+       available').
+     - ngspice here is built with KLU and uses it by default, and KLU breaks .noise.
+     - Every noise deck sets ``.options sparse`` after the corner header, and the bench fails
+       unless the log says that Sparse was used.
+
+Circuit noise in the model
+--------------------------
+
+The model bench runs the noise bench's search and .noise at its own corner, prints the noise
+figures and passes the fitted white level and corner to the model. scripts/model_run.py draws a
+seeded sequence with that density in the frequency domain, one value a clock period, and the
+model's testbench adds it to the source ahead of the 50 ohm divider, so sndr_db includes it.
+The testbench also draws white noise on vref once a period (vref_noise_nv), which scales the
+feedback of the main taps and the compensation taps, and takes a held supply deviation
+(supply_offset_mv) beside the supply noise.
+
+The model's supply term was twice too large. The psrr bench already refers psrr_db to the input,
+and the integrator multiplied the supply term by the noise gain of 2 as it does the offset, so
+a held 80 mV at 20 dB moved the recovered input by 0.02 FS instead of 0.01 FS. The factor now
+applies to the offset alone, and tests/test_model.py holds +-80 mV at 20 dB to +-0.01 FS. The
+SNDR routine counted 246 of the 262 band bins as noise without scaling for the 16 that DC and
+the tone's lobe take, so white noise read 0.27 dB low. It now scales the mean of the counted
+bins to the whole band, and tests/test_spectrum.py checks that with an impulse at the middle of
+the record, whose spectrum under the window is exactly flat.
+
+Model at -6 dBFS with 2 ns rms jitter, block figures at each corner, commit d364ca3. sndr_db is
+from ``signoff sim signoff/gotfir.toml model --corner CORNER`` (build/work/model_CORNER), and the
+SNDR without circuit noise from ``python3 scripts/vref_noise.py build/work/model_CORNER/spec/model/CORNER
+--no-search`` on the same block figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Circuit noise
+     - SNDR
+     - SNDR without circuit noise
+     - Loss from the power sum
+     - Model bench
+   * - typical
+     - 12.20 uV rms
+     - 73.50 dB
+     - 73.07 dB
+     - 0.16 dB
+     - 2.4 min
+   * - slow_cold
+     - 11.00 uV rms
+     - 70.33 dB
+     - 70.52 dB
+     - 0.07 dB
+     - 3.6 min
+   * - fast_hot
+     - 12.90 uV rms
+     - 71.19 dB
+     - 71.68 dB
+     - 0.13 dB
+     - 2.4 min
+
+The circuit noise lies 14 to 18 dB below the model's own noise, so it moves the SNDR by less than
+one seeded record resolves. The record reads its SNDR to a few tenths of a dB, and at typical the
+run with circuit noise came out 0.43 dB higher than the run without. The loss from the power sum
+(the last but one column) is the expected cost. The model bench at slow_cold took 3.6 minutes
+when it also made the run without circuit noise. That is over a third of its 10 minute
+time-out, so the run without circuit noise was moved out of the bench to scripts/vref_noise.py
+and to the datasheet, and the bench makes two model runs, as before, at 2.4 minutes.
+
+The planted fault comp_taps_reversed is still caught: on a patched copy of commit d364ca3,
+``signoff sim signoff/gotfir.toml model --corner typical`` gave 51.57 dB against the limit of
+56 dB (2.5 minutes).

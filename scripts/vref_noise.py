@@ -14,9 +14,11 @@ sys.path[:0] = [str(ROOT / "scripts"), str(ROOT / "benches")]
 import model_run  # noqa: E402
 
 LOSS_DB = 1.0
-TOLERANCE_DB = 0.1
-ROUNDS = 5
-# first probe, about the density that costs 1 dB at 70 dB
+# One seeded record reads its SNDR to a few tenths of a dB, which is a large share of a 1 dB loss,
+# so the noise power per density squared is taken from probes that lose 4 dB or more.
+PROBE_DB = 4.0
+PROBES = 2
+ROUNDS = 8
 FIRST_NV = 1000.0
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -46,23 +48,27 @@ def read_bench(log):
 
 
 def search(sndr, loss_db=LOSS_DB, first_nv=FIRST_NV):
-    """The vref density in nV/rtHz at which sndr(density) lies loss_db below sndr(0).
-
-    The added noise power is taken as c D^2, so each round solves for c from the last probe."""
+    """The vref density in nV/rtHz that costs loss_db of sndr(0), with the added noise power taken
+    as c D^2 against the noise of sndr(0), and the SNDR of one run at that density."""
     baseline = sndr(0.0)
-    density, probes = first_nv, []
+    density, probes, shares = first_nv, [], []
     for _ in range(ROUNDS):
         value = sndr(density)
         probes.append((density, value))
-        loss = baseline - value
-        if abs(loss - loss_db) < TOLERANCE_DB:
-            return {"baseline_db": baseline, "vref_noise_nv": density, "sndr_db": value, "probes": probes}
-        if loss <= 0.01:
+        added = 10 ** ((baseline - value) / 10) - 1
+        if baseline - value >= PROBE_DB:
+            shares.append(added / density ** 2)
+            if len(shares) == PROBES:
+                break
+            density *= 1.5
+        elif added > 0.05:
+            density *= math.sqrt((10 ** ((PROBE_DB + 2) / 10) - 1) / added)
+        else:
             density *= 4
-            continue
-        share = (10 ** (loss / 10) - 1) / density ** 2
-        density = math.sqrt((10 ** (loss_db / 10) - 1) / share)
-    raise SearchError(f"no density within {TOLERANCE_DB} dB of a {loss_db} dB loss after {ROUNDS} runs: {probes}")
+    else:
+        raise SearchError(f"no {PROBES} runs lost {PROBE_DB} dB or more in {ROUNDS}: {probes}")
+    found = math.sqrt((10 ** (loss_db / 10) - 1) / (sum(shares) / len(shares)))
+    return {"baseline_db": baseline, "vref_noise_nv": found, "sndr_db": sndr(found), "probes": probes}
 
 
 def model_sndr(image, parameters, noise, folder):

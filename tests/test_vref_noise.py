@@ -26,13 +26,24 @@ def test_density_that_costs_one_db(share):
     found = vref_noise.search(made_up_sndr(quantization, share))
     # a quarter more noise power, 0.259 of the baseline, costs 1 dB
     expected = math.sqrt(quantization * (10 ** 0.1 - 1) / share)
-    assert found["vref_noise_nv"] == pytest.approx(expected, rel=0.03)
-    assert found["baseline_db"] - found["sndr_db"] == pytest.approx(1.0, abs=vref_noise.TOLERANCE_DB)
+    assert found["vref_noise_nv"] == pytest.approx(expected, rel=1e-6)
+    assert found["baseline_db"] - found["sndr_db"] == pytest.approx(1.0, abs=1e-6)
 
 
 def test_other_loss():
     found = vref_noise.search(made_up_sndr(1.25e-8, 1e-15), loss_db=3.0)
-    assert found["vref_noise_nv"] == pytest.approx(math.sqrt(1.25e-8 * (10 ** 0.3 - 1) / 1e-15), rel=0.03)
+    assert found["vref_noise_nv"] == pytest.approx(math.sqrt(1.25e-8 * (10 ** 0.3 - 1) / 1e-15), rel=1e-6)
+
+
+def test_spread_of_a_seeded_record_moves_the_density_little():
+    exact = made_up_sndr(1.25e-8, 1e-15)
+    spread = {}
+
+    def scattered(density):
+        spread.setdefault(density, 0.4 if len(spread) % 2 else -0.4)
+        return exact(density) + (0.0 if density == 0 else spread[density])
+    found = vref_noise.search(scattered)
+    assert found["vref_noise_nv"] == pytest.approx(math.sqrt(1.25e-8 * (10 ** 0.1 - 1) / 1e-15), rel=0.15)
 
 
 def test_noise_that_never_costs_fails():
