@@ -1369,13 +1369,12 @@ Noise on vref
 ``python3 scripts/vref_noise.py build/work/model_slow_cold/spec/model/slow_cold`` takes the block
 figures and the circuit noise of the model bench at slow_cold, the corner of least SNDR, and
 finds the white noise on vref that costs 1 dB of SNDR in the model (commit d350091, 5.3 CPU
-minutes for nine model runs). Without vref noise the model gave 70.33 dB. Probes at 5432 and
+minutes for six model runs). Without vref noise the model gave 70.33 dB. Probes at 5432 and
 8147 nV/rtHz lost 7.1 and 10.0 dB, whose added noise power per density squared agree within 2%,
-and that power law gives 1 dB at 1370 nV/rtHz (137 uV rms in 10 kHz). A run at 1371 nV/rtHz gave
+and that power law gives 1 dB at 1371 nV/rtHz (137 uV rms in 10 kHz). A run at 1371 nV/rtHz gave
 70.09 dB, a loss of 0.24 dB. That is within the spread of one seeded record. The noise on vref
-enters as the feedback times its deviation, so with a mean square feedback of 0.13 FS^2 it acts
-as input noise of about 0.36 times its own density. Any reference of the kind the bench assumes
-lies far below this.
+enters as the feedback times its deviation, so with the mean square feedback of about 0.13 FS^2 that the ideal model shows at -6 dBFS it acts
+as input noise of about 0.36 times its own density.
 
 .. list-table::
    :header-rows: 1
