@@ -142,6 +142,11 @@ def noise_plot(run, output):
     return figures
 
 
+def least(values):
+    """The corner of the least first figure."""
+    return min(CORNERS, key=lambda corner: values[corner][0])
+
+
 def quiet_point(arguments):
     image, log, folder = arguments
     parameters, _ = vref_noise.read_bench(log)
@@ -161,7 +166,7 @@ def reference_noise(run, scratch, jobs):
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         quiet = list(pool.map(quiet_point, tasks))
     sndr = {corner: (figure(logs[corner], "sndr_db"), value) for corner, value in zip(CORNERS, quiet)}
-    worst = min(CORNERS, key=lambda corner: sndr[corner][0])
+    worst = least(sndr)
     parameters, noise = vref_noise.read_bench(logs[worst])
     found = vref_noise.search(vref_noise.model_sndr(image, parameters, noise, folder))
     return worst, sndr, found
