@@ -306,6 +306,10 @@ def write(run, output, scratch, jobs):
         "",
         "![sndr against jitter](datasheet_jitter.png)",
         "",
+        "![wake-up](datasheet_wakeup.png)",
+        "",
+        "![tap array layout](tap_array_layout.png)",
+        "",
         "## Noise",
         "",
         "ngspice's devices are silent in transient and it has no periodic noise analysis, so the circuit "
@@ -326,13 +330,10 @@ def write(run, output, scratch, jobs):
         "![input-referred noise](datasheet_noise.png)",
         "",
         f"White noise on vref of {reference['vref_noise_nv']:.0f} nV/rtHz "
-        f"({reference['vref_noise_nv'] * 0.1:.0f} uV rms in 10 kHz) costs 1 dB of SNDR at {worst}, "
-        f"{reference['baseline_db']:.2f} dB against {reference['sndr_db']:.2f} dB (model, "
-        "scripts/vref_noise.py on the model bench of the same run).",
-        "",
-        "![wake-up](datasheet_wakeup.png)",
-        "",
-        "![tap array layout](tap_array_layout.png)",
+        f"({reference['vref_noise_nv'] * 0.1:.0f} uV rms in 10 kHz) costs 1 dB of SNDR at {worst}, against "
+        f"{reference['baseline_db']:.2f} dB without it. The figure is taken from the noise power of model "
+        "runs that lose 4 dB or more, because one seeded record reads its SNDR only to a few tenths of a dB "
+        "(scripts/vref_noise.py on the model bench of the same run).",
         "",
         "## CPU time",
         "",
