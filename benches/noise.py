@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
-"""Input-referred circuit noise of the held integrator at its centre, from .noise.
+"""Input-referred circuit noise of the held integrator at its centre, an estimate from .noise.
 
-ngspice's devices are silent in transient and it has no periodic noise analysis, so the noise of
-the clocked modulator is estimated from a small-signal .noise run of the integrator held at its
-centre with the DAC at all ones, its real network around it. The noise is referred to the
-differential source behind the two 50 ohm resistors. In the held state the integrator output
-reaches the pins through the Rs and Rff of comp_sum, so at low frequency the pins move more than
-the source, and a figure referred to the pins would read low.
+ngspice's devices are silent in transient and it has no periodic noise analysis. The noise is
+referred to the differential source behind the 50 ohm resistors, because in the held state the
+integrator output reaches the pins through Rs and Rff of comp_sum, so at low frequency the pins
+move more than the source and a figure referred to them would read low.
 """
 
 import math
