@@ -1343,7 +1343,7 @@ SNDR without circuit noise from ``python3 scripts/vref_noise.py build/work/model
      - 70.33 dB
      - 70.52 dB
      - 0.07 dB
-     - 3.6 min
+     - 2.5 min
    * - fast_hot
      - 12.90 uV rms
      - 71.19 dB
@@ -1357,7 +1357,8 @@ run with circuit noise came out 0.43 dB higher than the run without. The loss fr
 (the last but one column) is the expected cost. The model bench at slow_cold took 3.6 minutes
 when it also made the run without circuit noise. That is over a third of its 10 minute
 time-out, so the run without circuit noise was moved out of the bench to scripts/vref_noise.py
-and to the datasheet, and the bench makes two model runs, as before, at 2.4 minutes.
+and to the datasheet. The bench makes two model runs, as before, and took 2.5 minutes at
+slow_cold on commit 07d8f8f with the same sndr_db of 70.33 dB.
 
 The planted fault comp_taps_reversed is still caught: on a patched copy of commit d364ca3,
 ``signoff sim signoff/gotfir.toml model --corner typical`` gave 51.57 dB against the limit of
