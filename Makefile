@@ -164,7 +164,7 @@ typ: typ-arguments | need-sim need-layout
 	fi
 
 corners: netlist build/layout/tap_array.gds | need-sim
-	$(SIM) $(CONFIG) wakeup model ota_loop cm_loop bias_start quantizer powerdown tap_weights
+	$(SIM) $(CONFIG) wakeup model noise ota_loop cm_loop bias_start quantizer powerdown tap_weights
 
 mc: netlist build/layout/tap_array.gds | need-sim
 	$(SIM) $(CONFIG) psrr tap_weights ota_loop

@@ -10,12 +10,13 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
 import model_run as model  # noqa: E402
+import noise as circuit_noise  # noqa: E402
 import spectrum  # noqa: E402
 
-POINTS = 262144
+POINTS = model.RECORD_POINTS
 TONE_HZ = 1e3
 AMPLITUDE_FS = 0.5
-BAND_HZ = 10e3
+BAND_HZ = model.BAND_HZ
 JITTER_NS = 2.0
 SEED = 1
 
@@ -23,15 +24,19 @@ SEED = 1
 SUPPLY_NOISE_MV = 10.0
 
 
-def stimulus(jitter_ns=JITTER_NS, points=POINTS):
+def stimulus(jitter_ns=JITTER_NS, points=POINTS, noise=None, vref_noise_nv=0.0):
+    """The tone with jitter and supply noise, and circuit noise of noise = (white_nv, corner_hz) at the source."""
     tone = spectrum.coherent_bin(TONE_HZ, model.RATE, points)
+    white_nv, corner_hz = noise or (0.0, 0.0)
     return tone, {"dc_fs": 0.0, "amplitude_fs": AMPLITUDE_FS, "frequency_hz": tone * model.RATE / points,
-                  "jitter_ns": jitter_ns, "supply_noise_mv": SUPPLY_NOISE_MV, "cycles": points + 1, "seed": SEED}
+                  "jitter_ns": jitter_ns, "supply_noise_mv": SUPPLY_NOISE_MV, "supply_offset_mv": 0.0,
+                  "vref_noise_nv": vref_noise_nv, "noise_white_nv": white_nv, "noise_corner_hz": corner_hz,
+                  "cycles": points + 1, "seed": SEED}
 
 
-def conversion(image, parameters, folder, name, jitter_ns=JITTER_NS, points=POINTS):
+def conversion(image, parameters, folder, name, jitter_ns=JITTER_NS, points=POINTS, noise=None, vref_noise_nv=0.0):
     """SNDR and tone level of one run, and its decisions."""
-    tone, settings = stimulus(jitter_ns, points)
+    tone, settings = stimulus(jitter_ns, points, noise, vref_noise_nv)
     record = model.run(image, parameters, settings, Path(folder) / f"{name}.txt")
     bits = model.decisions(record, points)
     return spectrum.sndr(bits, model.RATE, BAND_HZ, tone), bits
@@ -51,9 +56,17 @@ def main():
         parameters = model.block_parameters(figures, vref)
         print("model parameters: " + " ".join(f"+{name}={value:.9g}" for name, value in parameters.items()))
 
+        # circuit noise at the source, an estimate from .noise of the held integrator
+        settings = blocks.corner(header)
+        found = circuit_noise.measure(header, netlist, folder / "noise", settings["vcm"], settings["vref"],
+                                      settings["temp"])
+        for name, value in found.items():
+            print(f"noise {name} = {value:.6g}")
+        noise = (found["white_nv"], found["corner_hz"])
+
         image = model.compile_model(folder)
-        fir, _ = conversion(image, parameters, folder, "fir")
-        nrz, _ = conversion(image, model.nrz_parameters(parameters), folder, "nrz")
+        fir, _ = conversion(image, parameters, folder, "fir", noise=noise)
+        nrz, _ = conversion(image, model.nrz_parameters(parameters), folder, "nrz", noise=noise)
     except (OSError, ValueError, model.ModelError, spectrum.SpectrumError) as error:
         sys.exit(f"model: {error}")
     print(f"tone_bin = {fir['tone_bin']}")
