@@ -38,10 +38,18 @@ units microns
 # array grid
 set pitch 3.0
 set width [um $rppd_width]
-set row_pitch 0.8
+set row_pitch 1.6
 set top_row0 100.0
 set bottom_row0 -100.0
 set resistors 0
+
+# joint and driver tracks, stubs and the virtual-ground rows
+set track_width 1.0
+set stub_width 1.0
+set riser_width 1.0
+set shield_width 1.0
+set vg_width 5.0
+set vg_gap 1.0
 
 proc row_y {band row} {
     if {$band eq "top"} {
@@ -65,19 +73,44 @@ proc segment {x y1 y2} {
     return [list [expr {$y2 + 0.28}] [expr {$y1 - 0.28}]]
 }
 
+# Every via is a 0.7 um square, which Magic fills with two by two cuts, inside a 0.9 um pad.
 proc via {layer x y} {
+    set pads {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
+    foreach metal [dict get $pads $layer] {
+        rect $metal [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
+    }
+    rect $layer [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
+}
+
+# one cut, between the 0.51 um fingers of a driver
+proc cut {layer x y} {
     rect $layer [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# via stack from metal1 up to the metal of a via layer
+proc stack {top x y} {
+    foreach layer {via1 via2 via3 via4} {
+        via $layer $x $y
+        if {$layer eq $top} {
+            return
+        }
+    }
 }
 
 # metal1 from a contact centre to a row, and a via1 onto the row
 proc stub {x from to} {
-    set extra [expr {$to > $from ? 0.2 : -0.2}]
-    rect metal1 [expr {$x - 0.15}] [expr {min($from, $to + $extra)}] [expr {$x + 0.15}] [expr {max($from, $to + $extra)}]
+    set extra [expr {$to > $from ? 0.45 : -0.45}]
+    set half [expr {$::stub_width / 2}]
+    rect metal1 [expr {$x - $half}] [expr {min($from, $to + $extra)}] [expr {$x + $half}] [expr {max($from, $to + $extra)}]
     via via1 $x $to
 }
 
-proc track {layer y x1 x2} {
-    rect $layer [expr {min($x1, $x2) - 0.25}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.25}] [expr {$y + 0.15}]
+proc track {layer y x1 x2 {width {}}} {
+    if {$width eq ""} {
+        set width $::track_width
+    }
+    set half [expr {$width / 2}]
+    rect $layer [expr {min($x1, $x2) - 0.5}] [expr {$y - $half}] [expr {max($x1, $x2) + 0.5}] [expr {$y + $half}]
 }
 
 # column order
@@ -160,41 +193,51 @@ foreach column $columns {
     incr k
 }
 
+# vertical order below the array
+# The virtual-ground rows lie on Metal5 below the tap rows, each between vss shields, so that
+# no joint runs beside them.
+set band_low [expr {[row_y bottom 17] - $track_width / 2}]
+set y [expr {$band_low - $vg_gap}]
+foreach name {shield_tap vgp shield_vg vgn shield_driver} {
+    set size [expr {[string match shield* $name] ? $shield_width : $vg_width}]
+    dict set level $name [expr {$y - $size / 2}]
+    set y [expr {$y - $size - $vg_gap}]
+}
+set vss_y [expr {$y - 2.0}]
+set centre [expr {$right / 2}]
+
+# virtual-ground end of a tap or string, down to its row on Metal5
+proc vg_end {side x bottom} {
+    set y [dict get $::level vg$side]
+    set half [expr {$::stub_width / 2}]
+    rect metal1 [expr {$x - $half}] [expr {$y - 0.45}] [expr {$x + $half}] $bottom
+    stack via4 $x $y
+    dict lappend ::vg_ends $side $x
+}
+
 # input resistors
 # The two segments of a string are joined over the top, the input end goes to the input row
-# and the other end to the virtual-ground row of its side.
-set join_p -6.0
-set join_n [expr {$right + 6.0}]
-set vg_far [dict create p 0.0 n $right]
-set input_far [dict create p -9.0 n [expr {$right + 9.0}]]
+# of its side and the other end to its virtual-ground row.
 dict for {name segments} $rin_segment {
     set side [string index $name 0]
     lassign [dict get $segments 1] x1 top1 bottom1
     lassign [dict get $segments 2] x2 top2 bottom2
-    set y [row_y top [expr {$side eq "p" ? 0 : 1}]]
+    set row [expr {$side eq "p" ? 0 : 1}]
+    set y [row_y top $row]
     stub $x1 $top1 $y
     stub $x2 $top2 $y
     track metal2 $y $x1 $x2
-    stub $x1 $bottom1 [row_y bottom [expr {$side eq "p" ? 18 : 19}]]
-    stub $x2 $bottom2 [row_y bottom [expr {$side eq "p" ? 0 : 1}]]
-    if {$side eq "p"} {
-        dict set input_far p [expr {max([dict get $input_far p], $x1)}]
-        dict set vg_far p [expr {max([dict get $vg_far p], $x2)}]
-    } else {
-        dict set input_far n [expr {min([dict get $input_far n], $x1)}]
-        dict set vg_far n [expr {min([dict get $vg_far n], $x2)}]
-    }
+    stub $x1 $bottom1 [row_y bottom $row]
+    dict lappend input_ends $side $x1
+    vg_end $side $x2 $bottom2
 }
-track metal2 [row_y bottom 18] -9.0 [dict get $input_far p]
-pin inp metal2 -9.25 [expr {[row_y bottom 18] - 0.15}] -8.75 [expr {[row_y bottom 18] + 0.15}]
-track metal2 [row_y bottom 19] [dict get $input_far n] [expr {$right + 9.0}]
-pin inn metal2 [expr {$right + 8.75}] [expr {[row_y bottom 19] - 0.15}] [expr {$right + 9.25}] [expr {[row_y bottom 19] + 0.15}]
 
-# virtual-ground pins on metal3 at the sides
-foreach {side join row} [list p $join_p 0 n $join_n 1] {
-    via via2 $join [row_y bottom $row]
-    rect metal3 [expr {$join - 0.15}] [expr {[row_y bottom $row] - 0.2}] [expr {$join + 0.15}] 0.5
-    pin vg$side metal3 [expr {$join - 0.15}] -0.5 [expr {$join + 0.15}] 0.5
+# inputs at the centre
+foreach {side row} {p 0 n 1} {
+    set y [row_y bottom $row]
+    set ends [dict get $input_ends $side]
+    track metal2 $y [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
+    pin in$side metal2 [expr {$centre - 0.5}] [expr {$y - $track_width / 2}] [expr {$centre + 0.5}] [expr {$y + $track_width / 2}]
 }
 
 # tap chains
@@ -234,29 +277,31 @@ foreach {name segments} $chain {
     set x [expr {$k * $pitch}]
     set y [row_y bottom $row]
     stub $x $bottom $y
-    track metal2 $y $x $x
-    via via2 $x $y
-    track metal3 $y $x $x
-    via via3 $x $y
+    stack via3 $x $y
     track metal4 $y $x $xr
     via via3 $xr $y
 
     # virtual ground end
     lassign [lindex $segments end] k top bottom
-    set x [expr {$k * $pitch}]
-    set vg_row [expr {$side eq "p" ? 0 : 1}]
-    stub $x $bottom [row_y bottom $vg_row]
-    if {$side eq "p"} {
-        dict set vg_far p [expr {max([dict get $vg_far p], $x)}]
-    } else {
-        dict set vg_far n [expr {min([dict get $vg_far n], $x)}]
-    }
+    vg_end $side [expr {$k * $pitch}] $bottom
 }
-track metal2 [row_y bottom 0] $join_p [dict get $vg_far p]
-track metal2 [row_y bottom 1] [dict get $vg_far n] $join_n
+
+# virtual-ground rows fed from the centre, and the vss shields on both sides of each
+foreach side {p n} {
+    set y [dict get $level vg$side]
+    set ends [dict get $vg_ends $side]
+    track metal5 $y [tcl::mathfunc::min $centre {*}$ends] [tcl::mathfunc::max $centre {*}$ends] $vg_width
+    pin vg$side metal5 [expr {$centre - 0.5}] [expr {$y - $vg_width / 2}] [expr {$centre + 0.5}] [expr {$y + $vg_width / 2}]
+}
+foreach name {shield_tap shield_vg shield_driver} {
+    set y [dict get $level $name]
+    foreach strap [list -3.0 [expr {$right + 3.0}]] {
+        stack via4 $strap $y
+    }
+    track metal5 $y -3.0 [expr {$right + 3.0}] $shield_width
+}
 
 # supply rails and ties
-set vss_y [expr {[row_y bottom 19] - 3.3}]
 set nmos_top [expr {$vss_y - 1.5}]
 set pmos_top [expr {$vss_y - 14.0}]
 set vref_y [expr {$pmos_top - 11.5}]
@@ -302,7 +347,7 @@ proc mosfet {type xd fingers finger_width edge rail} {
             rect metal1 [expr {$x - 0.13}] [expr {min($from, $rail)}] [expr {$x + 0.13}] [expr {max($from, $rail)}]
         } else {
             set y [expr {$edge - $toward * 0.25}]
-            via via1 $x $y
+            cut via1 $x $y
             lappend drains $x
         }
         if {$j < $fingers} {
@@ -353,7 +398,8 @@ foreach driver $drivers {
     rect metal2 [expr {$drain_left - 0.13}] [expr {$middle - 0.15}] [expr {$xr + 0.25}] [expr {$middle + 0.15}]
     via via2 $xr $middle
     set row [expr {2 + 2 * $i + ($side eq "n")}]
-    rect metal3 [expr {$xr - 0.15}] [expr {$middle - 0.2}] [expr {$xr + 0.15}] [expr {[row_y bottom $row] + 0.2}]
+    set half [expr {$riser_width / 2}]
+    rect metal3 [expr {$xr - $half}] [expr {$middle - 0.45}] [expr {$xr + $half}] [expr {[row_y bottom $row] + 0.45}]
 }
 
 select top cell
