@@ -205,6 +205,7 @@ foreach name {shield_tap vgp shield_vg vgn shield_driver} {
 }
 set vss_y [expr {$y - 2.0}]
 set centre [expr {$right / 2}]
+set vg_shields {}
 
 # virtual-ground end of a tap or string, down to its row on Metal5
 proc vg_end {side x bottom} {
@@ -213,6 +214,11 @@ proc vg_end {side x bottom} {
     rect metal1 [expr {$x - $half}] [expr {$y - 0.45}] [expr {$x + $half}] $bottom
     stack via4 $x $y
     dict lappend ::vg_ends $side $x
+    foreach gap [list [expr {$x - $::pitch / 2}] [expr {$x + $::pitch / 2}]] {
+        if {![dict exists $::vg_shields $gap] || [dict get $::vg_shields $gap] < $bottom} {
+            dict set ::vg_shields $gap $bottom
+        }
+    }
 }
 
 # input resistors
@@ -244,17 +250,33 @@ foreach {side row} {p 0 n 1} {
 # Segments of a tap are joined in order of position, alternately over the top and under the
 # bottom, each tap on its own row. The end nearer its driver goes to the driver on metal4 and
 # the other end to the virtual ground.
+dict for {name segments} $chain {
+    set xr [dict get $riser $name]
+    if {abs([lindex $segments 0 0] * $pitch - $xr) > abs([lindex $segments end 0] * $pitch - $xr)} {
+        dict set chain $name [lreverse $segments]
+    }
+    lappend vg_columns [expr {[lindex [dict get $chain $name] end 0] * $pitch}]
+}
+
+# A riser beside a virtual-ground stub couples its tap to that ground by about 1 fF, so each
+# riser takes the nearest gap with no virtual-ground stub on either side.
+lappend vg_columns {*}[dict get $vg_ends p] {*}[dict get $vg_ends n]
+dict for {name xr} $riser {
+    foreach step {0 -2 1 -3 2 -4 3} {
+        set candidate [expr {$xr + $step * $pitch}]
+        if {[lsearch -exact [lmap x $vg_columns {expr {abs($x - $candidate) < $pitch}}] 1] < 0} {
+            dict set riser $name $candidate
+            break
+        }
+    }
+}
+
 foreach {name segments} $chain {
     set side [string index $name 0]
     set i [string index $name 1]
     set row [expr {2 + 2 * $i + ($side eq "n")}]
     set count [llength $segments]
-    set first [lindex $segments 0]
-    set final [lindex $segments end]
     set xr [dict get $riser $name]
-    if {abs([lindex $first 0] * $pitch - $xr) > abs([lindex $final 0] * $pitch - $xr)} {
-        set segments [lreverse $segments]
-    }
     for {set n 0} {$n + 1 < $count} {incr n} {
         lassign [lindex $segments $n] k1 top1 bottom1
         lassign [lindex $segments $n+1] k2 top2 bottom2
@@ -293,12 +315,24 @@ foreach side {p n} {
     track metal5 $y [tcl::mathfunc::min $centre {*}$ends] [tcl::mathfunc::max $centre {*}$ends] $vg_width
     pin vg$side metal5 [expr {$centre - 0.5}] [expr {$y - $vg_width / 2}] [expr {$centre + 0.5}] [expr {$y + $vg_width / 2}]
 }
+# Beside each virtual-ground stub a vss line in metal1 keeps the stub off its neighbours, which
+# are often driver ends, and otherwise the stub couples a tap to one ground only.
+dict for {gap top} $vg_shields {
+    set y [dict get $level shield_tap]
+    rect metal1 [expr {$gap - 0.2}] [expr {$y - 0.45}] [expr {$gap + 0.2}] $top
+    stack via4 $gap $y
+}
 foreach name {shield_tap shield_vg shield_driver} {
     set y [dict get $level $name]
     foreach strap [list -3.0 [expr {$right + 3.0}]] {
         stack via4 $strap $y
     }
     track metal5 $y -3.0 [expr {$right + 3.0}] $shield_width
+}
+
+# the tap rows are on metal2 and metal4, so their shield is too
+foreach layer {metal2 metal4} {
+    track $layer [dict get $level shield_tap] -3.0 [expr {$right + 3.0}] $shield_width
 }
 
 # supply rails and ties
@@ -394,8 +428,9 @@ foreach driver $drivers {
         rect metal2 [expr {$x - 0.13}] [expr {$pmos_top - 0.45}] [expr {$x + 0.13}] [expr {$middle + 0.15}]
     }
     set xr [dict get $riser $side$i]
-    set drain_left [tcl::mathfunc::min {*}$n_drains {*}$p_drains]
-    rect metal2 [expr {$drain_left - 0.13}] [expr {$middle - 0.15}] [expr {$xr + 0.25}] [expr {$middle + 0.15}]
+    set drain_left [tcl::mathfunc::min {*}$n_drains {*}$p_drains $xr]
+    set drain_right [tcl::mathfunc::max {*}$n_drains {*}$p_drains $xr]
+    rect metal2 [expr {$drain_left - 0.13}] [expr {$middle - 0.15}] [expr {$drain_right + 0.25}] [expr {$middle + 0.15}]
     via via2 $xr $middle
     set row [expr {2 + 2 * $i + ($side eq "n")}]
     set half [expr {$riser_width / 2}]
