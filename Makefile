@@ -14,7 +14,7 @@ PD ?= 0
 JOBS ?=
 SIM = signoff sim $(if $(JOBS),-j $(JOBS))
 
-.PHONY: all netlist taps typ typ-arguments corners mc psrr-zeros crossings levels swing swing-slow_cold swing-fast_hot layout rules model datasheet figures check test signoff clean
+.PHONY: all netlist taps typ typ-arguments corners mc psrr-zeros crossings levels swing swing-slow_cold swing-fast_hot layout layout-rc wakeup-rc rules model datasheet figures check test signoff clean
 .DELETE_ON_ERROR:
 .PRECIOUS: xschem/%.sch
 
@@ -82,6 +82,24 @@ rules: build/layout/tap_array.gds
 
 layout: build/layout/tap_array.gds build/xschem/tap_array.spice rules
 	signoff run signoff/tap_array.toml --only drc,lvs,pex
+
+# tap array with wire resistance, outside CI
+# The whole-modulator configuration is copied with only the array's parasitics changed, so that
+# the copy follows every other change to signoff/gotfir.toml.
+RC_CONFIG := build/rc/gotfir_rc.toml
+
+$(RC_CONFIG): signoff/gotfir.toml
+	@mkdir -p build/rc
+	sed 's/^parasitics = "c"$$/parasitics = "rc"/' $< > $@
+	@[[ $$(grep -c '^parasitics = "rc"$$' $@) == 1 ]] || { echo "$<: one drawn cell at parasitics = \"c\" expected"; rm -f $@; exit 1; }
+
+layout-rc: build/layout/tap_array.gds build/xschem/tap_array.spice
+	$(SIM) --out build/signoff/tap_array_rc signoff/rc/tap_array_rc.toml tap_weights | grep -E '^(tap_weights|row|Not)'
+	$(PYTHON) scripts/tap_coupling.py --max-ff 1 build/signoff/tap_array_rc/netlists/tap_array.spice
+
+# about 20 minutes of CPU
+wakeup-rc: netlist build/layout/tap_array.gds $(RC_CONFIG)
+	$(SIM) --out build/signoff/wakeup_rc $(RC_CONFIG) wakeup --corner typical | grep -E '^(wakeup|row|Not)'
 
 doc/tap_array_layout.png: build/layout/tap_array.gds scripts/layout_png.py
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@
