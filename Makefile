@@ -102,7 +102,9 @@ wakeup-rc: netlist build/layout/tap_array.gds $(RC_CONFIG)
 	$(SIM) --out build/signoff/wakeup_rc $(RC_CONFIG) wakeup --corner typical | grep -E '^(wakeup|row|Not)'
 
 doc/tap_array_layout.png: build/layout/tap_array.gds scripts/layout_png.py
-	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@
+	@mkdir -p build/figures
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< build/figures/tap_array_layout.png
+	pngquant --force --speed 1 32 --output $@ build/figures/tap_array_layout.png
 
 # designer runs
 typ-arguments:
