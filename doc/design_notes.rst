@@ -1207,3 +1207,150 @@ model ...sg13g2_lv_nmos_psp', because it wrote a .spiceinit of its own into the 
 ngspice read instead of signoff's start-up file and so loaded no OSDI models. The command now
 writes none. The model's clock block was first named clocking, a SystemVerilog keyword, which
 Icarus rejects, so it is clock_path.
+
+Tap array with wire resistance
+------------------------------
+
+Sign-off extracts the tap array with capacitance only. ``make layout-rc`` extracts the same GDS
+with wire resistance (Magic, parasitics = "rc", signoff/rc/tap_array_rc.toml, which make signoff
+does not run), runs tap_weights at the three corners against a weight row of 0.25%, and prints
+the coupling of every tap to both virtual grounds from the extracted netlist
+(scripts/tap_coupling.py, held to 1 fF between tap p_i and tap n_i). ``make wakeup-rc`` runs the
+wake-up bench at typical on build/rc/gotfir_rc.toml, a copy of signoff/gotfir.toml that differs
+only in the array's parasitics. The coupling figure compares p_i to vgp with n_i to vgn (own)
+and p_i to vgn with n_i to vgp (cross), and counts every net of a tap from its driver node along
+its resistor chain.
+
+The array of commit b7fedb9 missed the weight row with wire resistance. Each segment joint had
+one via at either end on 0.3 um Metal2, and the virtual-ground rows were 0.3 um Metal2 rows
+about 500 um long, vgp fed from the left and vgn from the right. The input rows ran on the same
+wire from the side pins to the centre columns, and Rin read 1.2% high. The vgn row ran beside
+the joint row of tap p0.
+
+Redrawn array
+~~~~~~~~~~~~~
+
+The column order, the dummies, the Rin strings and the driver row are as before. The routing is
+drawn for low resistance:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Drawing
+   * - Joint rows
+     - Metal2, 1.0 um wide on a pitch of 1.6 um, one row for each tap above and below the array.
+   * - Stubs
+     - Metal1, 1.0 um wide, from each contact row to its joint row.
+   * - Vias
+     - 0.7 um squares in 0.9 um pads, which Magic fills with two by two cuts, at every joint, tap
+       end and riser. The driver fingers keep single cuts.
+   * - Driver ends
+     - Via stack to Metal4 at the tap's own row, a 1.0 um Metal4 run to the riser, and a 1.0 um
+       Metal3 riser from the driver.
+   * - Virtual grounds
+     - Metal5, 5 um wide, below the tap rows, vgp above vgn, each spanning every end of its
+       side. The vgp and vgn pins are at the centre of the rows.
+   * - Inputs
+     - Short Metal2 rows under the eight centre columns, with the inp and inn pins at the
+       centre.
+   * - Shields
+     - 1 um vss lines on Metal5 above vgp, between vgp and vgn and below vgn. The line above vgp
+       is also drawn on Metal2 and Metal4. A 0.4 um vss line of Metal1 runs in the gap on each
+       side of every virtual-ground stub, from its contact down to that line. All are tied to
+       the vss straps at both ends of the array.
+   * - Risers
+     - Each riser takes the gap nearest its driver that has no virtual-ground stub on either
+       side.
+
+The array measures 533.0 x 303.4 um (161,712 um2), against 533.0 x 259.3 um before.
+
+The chain of every tap runs from one end of the array to the other, so all the virtual-ground
+ends lie in columns 2 to 15 and 156 to 169, beside the driver ends, and in the four Rin columns
+at the centre. The end columns alternate n ground end, p ground end, p driver end and n driver
+end, so a driver end of a p tap often sits beside a vgp stub while its mirror has none, which
+the vss lines beside the stubs screen.
+
+The attempts, each from ``signoff extract signoff/rc/tap_array_rc.toml tap_array`` and
+``python3 scripts/tap_coupling.py build/extracted/tap_array.spice`` (about 15 s of CPU each,
+extracted layout with wire resistance):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - LVS shorted gp0 to gp7 to the substrate on the first build of the redrawn script.
+     - The new via pads of 0.9 um were also drawn on the driver fingers, 0.51 um apart.
+     - The driver fingers keep the single cut.
+   * - Worst mirror coupling 1.021 fF (tap 7 own, p7 to vgp 1.808 fF against n7 to vgn
+       0.787 fF), commit 1aef4a5.
+     - The risers of p0, p7 and n7 ran in the gap beside a virtual-ground stub.
+     - Risers moved to gaps with no stub beside them. The worst became 0.803 fF (tap 7 own).
+   * - p3 to vgp 0.701 fF against n3 to vgn 0.381 fF, and p7 to vgp 1.655 fF against n7 to
+       vgn 0.851 fF.
+     - The driver ends of p3 and p7 stand beside the vgp stubs of p4 and p0, with no stub
+       beside n3 and n7.
+     - vss lines of Metal1 beside every virtual-ground stub. Tap 3 then matched within
+       0.015 fF, and the worst became 0.828 fF (tap 7 cross, n7 to vgp 1.724 fF against p7 to
+       vgn 0.896 fF).
+   * - n7 to vgp high.
+     - The joints of n7 are on the last Metal2 row, 3 um from vgp, and a shield on Metal5
+       alone did not screen the fringe from Metal2.
+     - The shield above vgp also on Metal2 and Metal4. The worst became 0.133 fF (tap 7 own),
+       commit b040eba.
+
+Figures of the array before (commit b7fedb9) and after the redraw (layout of commit b040eba), all from
+extracted layouts:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (typical, slow_cold, fast_hot)
+     - Before, with wire resistance
+     - After, capacitance only
+     - After, with wire resistance
+   * - Worst tap weight error (%)
+     - 0.665, 0.571, 0.697
+     - 0.027, 0.039, 0.035
+     - 0.096, 0.111, 0.120
+   * - Tap weight sum error (%)
+     - 0.250, 0.205, 0.259
+     - 0.020, 0.041, 0.038
+     - 0.078, 0.097, 0.102
+   * - Rin (kOhm)
+     - 25.224, 27.452, 22.984
+     - 24.925, 27.154, 22.685
+     - 24.937, 27.165, 22.697
+   * - Worst mirror coupling to a virtual ground
+     - 15.66 fF (p0 to vgn 16.34 fF against n0 to vgp 0.68 fF)
+     - 0.13 fF (tap 7)
+     - 0.13 fF (tap 7)
+
+The runs: before, ``signoff sim --out build/signoff/rc_old signoff/rc/tap_array_rc.toml
+tap_weights`` and scripts/tap_coupling.py on its netlist, on the layout of b7fedb9. After,
+``signoff run signoff/tap_array.toml`` (capacitance only) and ``make layout-rc``, about 40 s of
+CPU. With wire resistance every weight falls by 0.02 to 0.08%, p and n of a tap within 0.002% of
+each other. The fixed wiring at the ends of a tap (riser, Metal4 run and ground row) weighs more
+in the smaller taps 2 to 5, which fall the most.
+
+``signoff run signoff/tap_array.toml`` on commit 7cb090c ended in SIGNOFF PASS: DRC 0 errors
+(antenna and density rules not run), LVS unique match, the weight row met, and the planted fault
+tests/faults/tap_segment_left_out.patch caught at 14.24 to 14.28%. scripts/rules.py (make rules)
+gave a largest distance from N+ active to a substrate tie of 11.10 um (LU.b, 20 um), a worst
+space beside wide Metal1 of 0.800 um (M1.e, 0.22 um) and beside wide Metal2 of 0.600 um (Mn.e,
+0.24 um), with no line wider than 10 um. The capacitance-only netlist holds 172 rppd, 120 driver
+fingers and 2563 capacitors, and the one with wire resistance 1489 resistors and 3343
+capacitors.
+
+The mismatch rows on the redrawn array, 50 samples at slow_cold (``signoff sim -j 1 --out
+build/signoff/mc_taps signoff/gotfir.toml tap_weights --corner slow_cold --samples 50``,
+extracted array, capacitance only, 46 s of CPU): worst tap weight error 0.169% (sample 26)
+against 0.5%, worst tap sum error 0.137% (sample 26) against 0.2%, Rin 27.142 to 27.186 kOhm.
+
+In both extracted netlists of the redrawn array (capacitance only and with wire resistance) the
+body terminal of every one of the 172 rppd is on vss, and no body is a net of its own.

@@ -258,17 +258,30 @@ dict for {name segments} $chain {
     lappend vg_columns [expr {[lindex [dict get $chain $name] end 0] * $pitch}]
 }
 
-# A riser beside a virtual-ground stub couples its tap to that ground by about 1 fF, so each
-# riser takes the nearest gap with no virtual-ground stub on either side.
+# A riser in the gap beside a virtual-ground stub couples its tap to that ground alone by up to
+# 0.5 fF, so each riser takes the nearest gap with no such stub on either side.
+proc clear_of {x columns} {
+    foreach column $columns {
+        if {abs($column - $x) < $::pitch} {
+            return 0
+        }
+    }
+    return 1
+}
+
 lappend vg_columns {*}[dict get $vg_ends p] {*}[dict get $vg_ends n]
 dict for {name xr} $riser {
+    set moved {}
     foreach step {0 -2 1 -3 2 -4 3} {
-        set candidate [expr {$xr + $step * $pitch}]
-        if {[lsearch -exact [lmap x $vg_columns {expr {abs($x - $candidate) < $pitch}}] 1] < 0} {
-            dict set riser $name $candidate
+        if {[clear_of [expr {$xr + $step * $pitch}] $vg_columns]} {
+            set moved [expr {$xr + $step * $pitch}]
             break
         }
     }
+    if {$moved eq ""} {
+        error "no gap near the driver of $name is clear of the virtual-ground stubs"
+    }
+    dict set riser $name $moved
 }
 
 foreach {name segments} $chain {
@@ -308,20 +321,23 @@ foreach {name segments} $chain {
     vg_end $side [expr {$k * $pitch}] $bottom
 }
 
-# virtual-ground rows fed from the centre, and the vss shields on both sides of each
+# virtual-ground rows, fed from the pins at the centre
 foreach side {p n} {
     set y [dict get $level vg$side]
     set ends [dict get $vg_ends $side]
     track metal5 $y [tcl::mathfunc::min $centre {*}$ends] [tcl::mathfunc::max $centre {*}$ends] $vg_width
     pin vg$side metal5 [expr {$centre - 0.5}] [expr {$y - $vg_width / 2}] [expr {$centre + 0.5}] [expr {$y + $vg_width / 2}]
 }
-# Beside each virtual-ground stub a vss line in metal1 keeps the stub off its neighbours, which
-# are often driver ends, and otherwise the stub couples a tap to one ground only.
+
+# A vss line of metal1 runs in the gap on either side of every virtual-ground stub. Without it a
+# driver end beside a stub couples its tap to that ground alone by about 0.3 fF.
 dict for {gap top} $vg_shields {
     set y [dict get $level shield_tap]
     rect metal1 [expr {$gap - 0.2}] [expr {$y - 0.45}] [expr {$gap + 0.2}] $top
     stack via4 $gap $y
 }
+
+# vss shields above, between and below the virtual-ground rows, tied to the straps at both ends
 foreach name {shield_tap shield_vg shield_driver} {
     set y [dict get $level $name]
     foreach strap [list -3.0 [expr {$right + 3.0}]] {
