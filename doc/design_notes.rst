@@ -1338,7 +1338,7 @@ CPU. With wire resistance every weight falls by 0.02 to 0.08%, p and n of a tap 
 each other. The fixed wiring at the ends of a tap (riser, Metal4 run and ground row) weighs more
 in the smaller taps 2 to 5, which fall the most.
 
-``signoff run signoff/tap_array.toml`` on commit 7cb090c ended in SIGNOFF PASS: DRC 0 errors
+``signoff run signoff/tap_array.toml`` on commit 7f47a58 ended in SIGNOFF PASS: DRC 0 errors
 (antenna and density rules not run), LVS unique match, the weight row met, and the planted fault
 tests/faults/tap_segment_left_out.patch caught at 14.24 to 14.28%. scripts/rules.py (make rules)
 gave a largest distance from N+ active to a substrate tie of 11.10 um (LU.b, 20 um), a worst
@@ -1354,3 +1354,37 @@ against 0.5%, worst tap sum error 0.137% (sample 26) against 0.2%, Rin 27.142 to
 
 In both extracted netlists of the redrawn array (capacitance only and with wire resistance) the
 body terminal of every one of the 172 rppd is on vss, and no body is a net of its own.
+
+The wake-up bench at typical on the redrawn array with wire resistance (``make wakeup-rc`` on the
+layout of commit b040eba, extracted array, every other cell from its schematic) took 26.4
+minutes of CPU on a machine loaded to about 5 of 8 cores. The sign-off figures of the array
+before the redraw, capacitance only, are from the CI run of commit 4a45a41:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure at typical, +0.5 FS
+     - Limit
+     - Before, capacitance only
+     - After, with wire resistance
+   * - Data-valid after power-down release
+     - at most 5 us
+     - 3.895 us
+     - 3.896 us
+   * - Recovered input error
+     - at most 1% FS
+     - 0.169% FS
+     - 0.140% FS
+   * - Model against transistors
+     - at most 1% FS
+     - 0.014% FS
+     - 0.014% FS
+   * - Active power
+     - at most 1.6 mW
+     - 0.337 mW
+     - 0.337 mW
+
+The run did not stop on a time step and met all four rows. Its Rin in the model's block run was
+24.937 kOhm. The wake-up bench was not run on the redrawn array with capacitance only, so the
+change of the recovered error is not split between the redraw and the wires.
