@@ -1224,8 +1224,8 @@ its resistor chain.
 The array of commit b7fedb9 missed the weight row with wire resistance. Each segment joint had
 one via at either end on 0.3 um Metal2, and the virtual-ground rows were 0.3 um Metal2 rows
 about 500 um long, vgp fed from the left and vgn from the right. The input rows ran on the same
-wire from the side pins to the centre columns, and Rin read 1.2% high. The vgn row ran beside
-the joint row of tap p0.
+wire from the side pins to the centre columns, and Rin read 25.224 kOhm at typical against
+24.925 kOhm without wire resistance, 1.2% high. The vgn row ran beside the joint row of tap p0.
 
 Redrawn array
 ~~~~~~~~~~~~~
@@ -1351,6 +1351,38 @@ The mismatch rows on the redrawn array, 50 samples at slow_cold (``signoff sim -
 build/signoff/mc_taps signoff/gotfir.toml tap_weights --corner slow_cold --samples 50``,
 extracted array, capacitance only, 46 s of CPU): worst tap weight error 0.169% (sample 26)
 against 0.5%, worst tap sum error 0.137% (sample 26) against 0.2%, Rin 27.142 to 27.186 kOhm.
+
+The wiring capacitance of the virtual grounds grew from 90.2 fF (vgp) and 102.3 fF (vgn) to
+160.4 fF and 160.8 fF, and that of the inputs fell from 32.7 fF (inp) and 27.2 fF (inn) to 5.3 fF
+and 6.0 fF (sums of the extracted capacitors on each net, and the two extractions of the redrawn
+array agree). The integrator loops see the larger load. ``signoff sim -j 2 --out build/signoff/loops
+signoff/gotfir.toml ota_loop cm_loop`` (extracted array, capacitance only, 5.8 minutes of CPU)
+gave, against the CI run of commit 4a45a41 on the array before the redraw:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 22 23
+
+   * - Figure (worst corner or sample)
+     - Limit
+     - Before
+     - After
+   * - Differential loop phase margin
+     - 60 deg
+     - 64.84 deg
+     - 64.78 deg (fast_hot)
+   * - Differential loop unity-gain bandwidth
+     - 30 MHz
+     - 37.42 MHz
+     - 37.26 MHz (slow_cold)
+   * - Same, worst of 50 mismatch samples
+     - 30 MHz
+     - 31.91 MHz
+     - 31.78 MHz (slow_cold, sample 29)
+   * - Common-mode loop phase margin
+     - 60 deg
+     - 69.73 deg
+     - 69.50 deg (fast_hot)
 
 In both extracted netlists of the redrawn array (capacitance only and with wire resistance) the
 body terminal of every one of the 172 rppd is on vss, and no body is a net of its own.
