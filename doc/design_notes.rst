@@ -1041,6 +1041,11 @@ feedforward resistor the integrator does not clip at the end of the range.
 Tap array layout
 ----------------
 
+The placement below still holds. The routing that this section describes (0.3 um Metal2 joint
+and virtual-ground rows, virtual grounds and inputs brought out at the sides) was redrawn for
+its wire resistance, and the area, pins and wide-metal figures changed with it (Tap array with
+wire resistance).
+
 .. list-table::
    :header-rows: 1
    :widths: 35 35 30
