@@ -61,10 +61,25 @@ build/sequencer.v: rtl/sequencer.sv scripts/synth.tcl
 	@mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/synth.log -c scripts/synth.tcl
 
-build/sequencer.spice: build/sequencer.v scripts/spice_netlist.tcl
-	tclsh scripts/spice_netlist.tcl build/sequencer.v $@
+# routed sequencer: the core on transistors and, for d_cosim, in Icarus behind the output buffers
+ROUTED := build/sequencer_flow/orfs/results/ihp-sg13g2/sequencer/base/6_final.v
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-netlist: $(NETLISTS) build/sequencer.spice benches/clock.sp
+$(ROUTED): rtl/sequencer.sv flow/config.mk flow/sequencer.sdc scripts/sequencer_flow.tcl
+	tclsh scripts/sequencer_flow.tcl build/sequencer_flow
+
+build/sequencer_core.v build/sequencer_cosim.v &: $(ROUTED) scripts/sequencer_core.py
+	$(PYTHON) scripts/sequencer_core.py $< build/sequencer_core.v build/sequencer_cosim.v
+
+build/sequencer_core.spice: build/sequencer_core.v scripts/spice_netlist.tcl
+	tclsh scripts/spice_netlist.tcl $< $@
+
+# the kit's models draw a harmless 'sorry' for every ifnone path
+build/sequencer_cosim.vvp: build/sequencer_cosim.v build/sequencer_core.v
+	iverilog -g2012 -s sequencer_cosim -o $@ $^ $(KIT_VERILOG)/sg13g2_udp.v $(KIT_VERILOG)/sg13g2_stdcell.v \
+	    > build/sequencer_cosim.log 2>&1
+
+netlist: $(NETLISTS) build/sequencer_core.spice build/sequencer_cosim.vvp benches/clock.sp
 
 # tap array layout
 # Magic exits 0 after an error in its script, so the GDS is removed first and must exist after.

@@ -1,5 +1,6 @@
 * whole modulator from power-down release, shared by the wakeup and typical benches
 .include ../spice/gotfir.spice
+.include ../spice/sequencer_cosim.spice
 * klu: the extracted array's coupling capacitors fill the default solver's matrix three times over
 .options method=gear reltol=1e-3 klu
 .param period=100n edge=0.2n release=205n
@@ -41,6 +42,8 @@ xload_valid valid_load valid vdd 0 sg13g2_buf_1
 
 .save v(clk) v(pd) v(dout) v(valid) v(xdut.outp) v(xdut.outn) i(vdd) i(vref)
 .control
+* the bridges and d_cosim would otherwise make ngspice cut trtol to 1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run

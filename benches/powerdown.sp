@@ -1,5 +1,6 @@
 gotfir power-down current, pd high with the clock running
 .include ../spice/gotfir.spice
+.include ../spice/sequencer_routed.spice
 .options method=gear reltol=1e-4
 .param period=100n edge=0.2n
 

@@ -20,18 +20,79 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too 
                      r"no such vector|undefined parameter|unable to open|could not find", re.I | re.M)
 
 
+INCLUDE = re.compile(r"(?im)^\.include\s+(\S+)[ \t]*$")
+SEQUENCER_CYCLES = 8
+
+
+def inlined(path):
+    """A deck file with the project's includes read in and $ROOT set, as signoff reads a bench deck."""
+    text = path.read_text().replace("$ROOT", str(ROOT))
+    return INCLUDE.sub(lambda match: inlined((path.parent / match[1]).resolve()), text)
+
+
+def ngspice(deck, folder, log):
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    (folder / log).write_text(text)
+    failed = FAILURE.search(text)
+    if done.returncode != 0 or failed:
+        raise RuntimeError(f"{deck.name} failed ({failed.group(0) if failed else done.returncode}), see {folder / log}")
+
+
+def sequencer_current(header, netlist, folder):
+    """Mean vdd current of the routed sequencer's core on transistors, over whole cycles after valid.
+
+    The core runs in Icarus in the whole-modulator run, so its own run here takes it through the
+    same clock and release, and its current is added to that run's."""
+    body = (ROOT / "benches" / "modulator_body.sp").read_text()
+    timing = re.search(r"(?m)^\.param period=.*$", body)[0]
+    stop = 5.2e-6
+    deck = folder / "sequencer.sp"
+    deck.write_text("\n".join([
+        "gotfir sequencer core on transistors through the wake-up sequence",
+        f".include {header}", f".include {netlist}", f".include {ROOT / 'spice' / 'clocking.spice'}",
+        f".include {ROOT / 'build' / 'sequencer_core.spice'}",
+        ".options method=gear reltol=1e-3 klu", timing,
+        "vdd vdd 0 {vdd}", "vcore vcore 0 {vdd}",
+        f".include {ROOT / 'benches' / 'clock.sp'}", "rclk clk_s clk 100",
+        "vpd pd_s 0 pwl(0 {vdd} {release} {vdd} {release + edge} 0)", "rpd pd_s pd 100",
+        "xclocking clk pd run seq_clk gclk chain_clk vdd 0 clocking",
+        "xcore seq_clk pd bias_en_q int_rst_q run_q valid_q vcore 0 sequencer_core",
+        *(f"x{port} {port} {port}_q vdd 0 sg13g2_buf_1" for port in ("bias_en", "int_rst", "run", "valid")),
+        f".tran 0.5n {stop:.6g} 0 10n",
+        ".save v(clk) v(valid) i(vcore)",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        "wrdata sequencer.txt v(clk) v(valid) i(vcore)", "rusage totaltime", ".endc", ".end", ""]))
+    ngspice(deck, folder, "sequencer.log")
+    wave = recover.read_wave(folder / "sequencer.txt")
+    time = wave["time"]
+    half = float(os.environ["SIGNOFF_VDD"]) / 2
+    valid = recover.crossings(time, wave["v(valid)"], half, True)
+    edges = recover.crossings(time, wave["v(clk)"], half, True)
+    if len(valid) != 1:
+        raise RuntimeError(f"valid rose {len(valid)} times in the sequencer's own run, not once")
+    after = edges[edges > valid[0]]
+    if len(after) < SEQUENCER_CYCLES + 1:
+        raise RuntimeError("the sequencer's own run ends too soon after valid")
+    return recover.average(time, wave["i(vcore)"], after[0], after[SEQUENCER_CYCLES]), valid[0]
+
+
 def transistors(header, netlist, folder, vin_fs):
+    # d_cosim needs the absolute path of the sequencer's image, which $ROOT gives
     deck = folder / "run.sp"
     deck.write_text("\n".join([f"gotfir wake-up at {vin_fs:+g} FS", f".include {header}", f".include {netlist}",
-                               f".param vin_fs={vin_fs:.9g}", f".include {ROOT / 'benches' / 'modulator_body.sp'}",
-                               ".end", ""]))
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    failed = FAILURE.search(log)
-    if done.returncode != 0 or failed:
-        raise RuntimeError(f"the transistor run failed ({failed.group(0) if failed else done.returncode}), see {folder / 'run.log'}")
-    return recover.read_wave(folder / "wave.txt")
+                               f".param vin_fs={vin_fs:.9g}", inlined(ROOT / "benches" / "modulator_body.sp"),
+                               ".control", "rusage all", ".endc", ".end", ""]))
+    ngspice(deck, folder, "run.log")
+    wave = recover.read_wave(folder / "wave.txt")
+
+    current, valid = sequencer_current(header, netlist, folder)
+    cosimulated = recover.crossings(wave["time"], wave["v(valid)"], float(os.environ["SIGNOFF_VDD"]) / 2, True)
+    if len(cosimulated) < 1 or abs(cosimulated[0] - valid) > recover.PERIOD / 4:
+        raise RuntimeError(f"valid rose at {valid:.4g} s on transistors and at {list(cosimulated[:1])} s co-simulated")
+    print(f"sequencer_ua = {-current * 1e6:.6g}")
+    wave["i(vdd)"] = wave["i(vdd)"] + current
+    return wave
 
 
 def main():

@@ -3,7 +3,7 @@
 .include quantizer.spice
 .include fir_dac.spice
 .include clocking.spice
-.include ../build/sequencer.spice
+* each bench includes the sequencer, co-simulated (sequencer_cosim.spice) or on transistors
 
 .subckt gotfir inp inn clk pd dout valid vref vcm vdd vss
 xclocking clk pd run seq_clk gclk chain_clk vdd vss clocking
