@@ -62,7 +62,7 @@ def sequencer_current(header, netlist, folder):
         f".tran 0.5n {stop:.6g} 0 10n",
         ".save v(clk) v(valid) i(vcore)",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
-        "wrdata sequencer.txt v(clk) v(valid) i(vcore)", "rusage totaltime", ".endc", ".end", ""]))
+        "wrdata sequencer.txt v(clk) v(valid) i(vcore)", "rusage all", ".endc", ".end", ""]))
     ngspice(deck, folder, "sequencer.log")
     wave = recover.read_wave(folder / "sequencer.txt")
     time = wave["time"]

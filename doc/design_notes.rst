@@ -1207,3 +1207,228 @@ model ...sg13g2_lv_nmos_psp', because it wrote a .spiceinit of its own into the 
 ngspice read instead of signoff's start-up file and so loaded no OSDI models. The command now
 writes none. The model's clock block was first named clocking, a SystemVerilog keyword, which
 Icarus rejects, so it is clock_path.
+
+Cost of the whole-modulator runs
+--------------------------------
+
+The whole-modulator runs took 21.5 minutes of CPU each, close to the time-outs of their benches
+(45 and 50 minutes) once the machine carried a second load. Device evaluation was the cause, and
+half of it was the wake-up sequencer, which now runs as logic in ngspice's d_cosim.
+
+Profile
+~~~~~~~
+
+The wake-up run at typical and at slow_cold was profiled with ngspice's ``rusage all`` at the end
+of the transistor deck (``signoff sim signoff/gotfir.toml wakeup --corner C`` on commit b7fedb9,
+schematic with the extracted tap array, four other single-thread loads on the 8 cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of the transistor run
+     - typical
+     - slow_cold
+   * - CPU time of the analysis
+     - 1291 s
+     - 1297 s
+   * - accepted and rejected time points
+     - 31867 and 5056
+     - 31955 and 4318
+   * - Newton iterations
+     - 150485
+     - 149873
+   * - device evaluation (load time)
+     - 1123 s (87%)
+     - 1128 s (87%)
+   * - matrix factoring and solving
+     - 118 s
+     - 118 s
+   * - truncation error
+     - 25 s
+     - 26 s
+
+The two corners cost the same: KLU keeps the factoring at 8% and the step control takes the same
+points. The run takes 102 accepted points a clock cycle: 43 in the 2.6 ns after the rising edge
+(clock path, StrongARM, NOR latch and the sequencer's clock pins), 38 after the falling edge
+(chain, parking gates and tap drivers) and 21 in the rest of the cycle. The first 4.3 us, before
+valid, take 89 points a cycle, about as many as the rest, so no part of the run dominates.
+
+ngspice evaluates every MOS at every Newton iteration (the PSP model has no bypass), so device
+evaluation divides among the blocks as their transistors. The share below is of the 1180
+transistors of the deck (the modulator and the two load buffers of the bench). The co-simulated
+run confirms it: 627 s of device evaluation for 632 transistors against 1123 s for 1180, 0.99 s
+against 0.95 s a transistor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Transistors
+     - Share of device evaluation
+   * - sequencer (Yosys netlist, 50 cells)
+     - 564
+     - 48%
+   * - fir_dac (chain and parking gates)
+     - 340
+     - 29%
+   * - tap_array (extracted, 120 driver fingers)
+     - 120
+     - 10%
+   * - integrator
+     - 41
+     - 3.5%
+   * - clocking, comp_sum
+     - 32 each
+     - 2.7% each
+   * - quantizer, bias
+     - 21, 18
+     - 1.8%, 1.5%
+   * - bias_en and int_rst inverters, bench loads
+     - 12
+     - 1.0%
+
+Sequencer in co-simulation
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sequencer is the one block whose outputs switch only four times in a run, and its own
+testbenches already check its logic, so its core runs in Icarus inside the transistor run. The
+netlist is the routed one of the stock OpenROAD flow, which the whole-modulator runs therefore
+simulate in place of the Yosys netlist. ``make netlist`` runs scripts/sequencer_flow.tcl into
+build/sequencer_flow, and scripts/sequencer_core.py takes the four output buffers (output3 to
+output6, sg13g2_buf_1) out of 6_final.v and writes the rest as sequencer_core, with its own port
+order, and a wrapper with one input and one output vector for d_cosim. The core goes to Icarus
+with the kit's Verilog models (build/sequencer_cosim.vvp) and, through scripts/spice_netlist.tcl,
+to SPICE (build/sequencer_core.spice). spice/sequencer_cosim.spice joins them:
+
+- The input pins carry the capacitance that the bridges lack: 2.6 fF on seq_clk (clkbuf_0_clk,
+  sg13g2_buf_2) and 2.3 fF on pd (input2, sg13g2_buf_1), from the typical Liberty.
+- adc_bridge has its two thresholds at vdd/2, so no x reaches the Verilog. Its delays stand for
+  the zero-delay paths of the Verilog models: 0.16 ns for the clock tree (two sg13g2_buf_2) and
+  0.22 ns for the reset path (input buffer and the inverter that drives six RESET_B pins).
+- d_cosim adds 0.18 ns, the clock-to-output delay of sg13g2_dfrbpq_1 at about 10 fF, and
+  dac_bridge gives the flip-flop outputs its edges at that load (50 ps rising, 40 ps falling).
+- The four routed output buffers stay on transistors behind the dac_bridge, and every load of
+  the sequencer hangs on them: the bias block, the integrator's switches and the inverters of
+  bias_en and int_rst, the lgcp gate, the eight chain resets and the sixteen parking gates on
+  run, and the valid pin. The bridge alone would be an ideal source. It would keep its edge under
+  any load, so the run net would switch faster than it does, and it draws the charge of that
+  load from no supply. Behind a real sg13g2_buf_1 the analog blocks see the same driver as on
+  silicon, and its current is in i(vdd).
+
+The core's own supply current is taken in a short transistor run of it alone (sequencer.sp in the
+wake-up run folder): the same clock and release, the clocking block on vdd and the core on a
+supply of its own, to 5.2 us. Its mean current over the eight cycles after valid is added to the
+vdd current of the whole-modulator run, so supply_ua and power_mw include it, and the wake-up
+command prints it as sequencer_ua. The command also stops if valid rises more than a quarter
+period apart in the two runs. The typical bench has no such run and leaves the core's current
+out of its supply figure (about 3 uA of 255 uA).
+
+On its own at typical (both in one deck, 5 us), the co-simulated sequencer and the routed netlist
+on transistors switched every output within 0.05 ns of each other (bias_en 400.757 against
+400.790 ns, run 2400.767 against 2400.788 ns, int_rst falling 3200.757 against 3200.787 ns,
+valid 4000.758 against 4000.789 ns). The core also passes both sequencer testbenches in Icarus
+(no failures, no unknown output), with its output buffers as wires.
+
+The power-down bench keeps the sequencer on transistors, now the routed netlist
+(spice/sequencer_routed.spice: the core and its four output buffers), for both copies of it.
+
+The first co-simulated run left every output at 0. d_cosim takes the leftmost bit of a vector
+first, so with ``input [1:0] in`` the clock went to pd and the reset to the clock. The wrapper
+now declares ascending ranges, so bit 0 is the first node of the bridge's list.
+
+Figures with and without co-simulation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each run is ``signoff sim signoff/gotfir.toml wakeup --corner C`` at +0.5 FS, schematic with the
+extracted tap array, on a machine with four to five other single-thread loads. The sequencer on
+transistors is the Yosys netlist of commit b7fedb9, and co-simulated the routed netlist of this
+change. CPU time is ngspice's analysis time of the whole-modulator deck, and the bench time is
+the wall time of the whole command (transistor run, the sequencer's own run, block decks and
+model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, sequencer
+     - valid_us
+     - error_pct_fs
+     - power_mw
+     - supply_ua
+     - CPU, minutes
+     - bench, minutes
+   * - typical, transistors
+     - 3.8955
+     - 0.169
+     - 0.3371
+     - 254.8
+     - 21.5
+     - 22.2
+   * - typical, co-simulated
+     - 3.7957
+     - 0.170
+     - 0.3378
+     - 255.3 (2.87 core)
+     - 12.5
+     - 14.5
+   * - slow_cold, transistors
+     - 3.8958
+     - 0.107
+     - 0.2126
+     - 172.1
+     - 21.6
+     - 22.2
+   * - slow_cold, co-simulated
+     - 3.7958
+     - 0.107
+     - 0.2132
+     - 172.7 (2.57 core)
+     - 11.7
+     - 14.1
+   * - fast_hot, transistors
+     - 3.8954
+     - 0.239
+     - 0.4938
+     - 344.3
+     - 22.0
+     - 22.4
+   * - fast_hot, co-simulated
+     - 3.7956
+     - 0.238
+     - 0.4948
+     - 345.0 (3.92 core)
+     - 12.4
+     - 14.6
+
+Device evaluation fell from 1123 to 627 s at typical, and the factoring from 99 to 75 s, while the
+time points and iterations stayed within 3% (32133 accepted points, 150580 iterations). The
+sequencer's own run took 88 to 106 s of the bench.
+
+valid rises one cycle earlier with the routed netlist, 38 cycles after release in place of 39,
+at every corner. The bench releases pd at 205 ns, in the high half of the clock, so the clock
+that pd stopped restarts with a runt rising edge. The routed netlist releases the reset of the
+first synchronizer stage ahead of that edge and takes it, which is what the sequencer's
+testbenches expect of such a release (BIAS 2 cycles after it), and its transistor run alone
+(above) agrees. The Yosys netlist, which has no clock tree and one inverter on pd for all eleven
+reset pins, missed the runt edge.
+
+What each whole-modulator bench simulates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Bench
+     - On transistors
+     - As logic
+   * - wakeup, typical
+     - every block of the modulator (tap_array extracted, the rest from the schematic, the clock
+       path, fir_dac and the bias_en and int_rst inverters from the kit's cells), the routed
+       sequencer's four output buffers, and the bench's two load buffers. The wake-up command
+       also runs the routed core alone on transistors for its supply current.
+     - the routed sequencer's core (56 cells, 610 transistors) in Icarus, behind two adc_bridge
+       and one dac_bridge of four bits
+   * - powerdown
+     - the whole modulator with the routed sequencer (core and output buffers) in it, and a
+       second clocking block and routed sequencer on vdd_logic
+     - nothing
