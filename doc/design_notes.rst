@@ -1411,6 +1411,17 @@ testbenches expect of such a release (BIAS 2 cycles after it), and its transisto
 (above) agrees. The Yosys netlist, which has no clock tree and one inverter on pd for all eleven
 reset pins, missed the runt edge.
 
+The typical bench, co-simulated, recovered -0.25 FS to within 0.091% FS (valid 3.7957 us, 0.375
+density, 255.3 uA from vdd without the core's own current) in 12.5 minutes of wall time, against
+0.093% FS before (``signoff sim signoff/gotfir.toml typical --corner typical``). Its time-out is 45
+minutes.
+
+The power-down bench with the routed sequencer on transistors took about 3.5 minutes at each
+corner and drew 0.207, 0.074 and 0.946 uA at typical, slow_cold and fast_hot (85 C), of which the
+second logic copy drew 0.138, 0.058 and 0.579 uA. With the Yosys netlist it drew 0.870 uA at
+fast_hot (logic 0.503 uA), so the routed netlist's ten more cells leak 0.076 uA more there. The
+limit is 2 uA.
+
 What each whole-modulator bench simulates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1432,3 +1443,33 @@ What each whole-modulator bench simulates
      - the whole modulator with the routed sequencer (core and output buffers) in it, and a
        second clocking block and routed sequencer on vdd_logic
      - nothing
+
+Attempts
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Attempt
+     - Result
+   * - Wake-up run with the Yosys sequencer on transistors and ``rusage all``, at typical,
+       slow_cold and fast_hot (profile above)
+     - 1291, 1297 and 1317 s of CPU, 22.2 to 22.4 minutes for the whole command, every row met.
+   * - Routed core in d_cosim with ``input [1:0] in``, alone, 1 us
+     - No output moved: the clock reached pd and pd the clock. Swapping the bridge's list moved
+       run and valid in place of bias_en and int_rst, which showed that d_cosim takes the
+       leftmost bit first. The wrapper's ranges now ascend.
+   * - Co-simulated sequencer beside the routed netlist on transistors, one deck, 5 us at typical
+     - Every output edge within 0.05 ns of its transistor twin, 103 s of CPU for both.
+   * - Wake-up run with the co-simulated sequencer at typical, slow_cold and fast_hot
+     - 752, 704 and 746 s of CPU for the transistor run, 14.1 to 14.6 minutes for the whole
+       command, every row met (table above).
+   * - The sequencer's own run with a clock that lists its corners without the holds after each
+       rise (typical)
+     - 76 s against 88 s. Not kept: the saving is under 2% of the command, and the run keeps the
+       bench's clock.
+   * - Typical bench with the co-simulated sequencer
+     - 12.5 minutes, 0.091% FS.
+   * - Power-down bench with the routed sequencer on transistors at every corner
+     - about 3.5 minutes each, at most 0.946 uA (fast_hot).
