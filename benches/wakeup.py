@@ -78,7 +78,10 @@ def sequencer_current(header, netlist, folder):
 
 
 def transistors(header, netlist, folder, vin_fs):
-    # d_cosim needs the absolute path of the sequencer's image, which $ROOT gives
+    # ngspice only warns when d_cosim finds no image, and the outputs then stay low
+    image = ROOT / "build" / "sequencer_cosim.vvp"
+    if not image.is_file():
+        raise RuntimeError(f"{image} is missing (make netlist builds it)")
     deck = folder / "run.sp"
     deck.write_text("\n".join([f"gotfir wake-up at {vin_fs:+g} FS", f".include {header}", f".include {netlist}",
                                f".param vin_fs={vin_fs:.9g}", inlined(ROOT / "benches" / "modulator_body.sp"),
@@ -88,9 +91,14 @@ def transistors(header, netlist, folder, vin_fs):
 
     current, valid = sequencer_current(header, netlist, folder)
     cosimulated = recover.crossings(wave["time"], wave["v(valid)"], float(os.environ["SIGNOFF_VDD"]) / 2, True)
-    if len(cosimulated) < 1 or abs(cosimulated[0] - valid) > recover.PERIOD / 4:
-        raise RuntimeError(f"valid rose at {valid:.4g} s on transistors and at {list(cosimulated[:1])} s co-simulated")
+    if len(cosimulated) < 1:
+        raise RuntimeError("valid never rose in the whole-modulator run")
+    if abs(cosimulated[0] - valid) > recover.PERIOD / 4:
+        raise RuntimeError(f"valid rose at {valid:.6g} s with the core on transistors and at {cosimulated[0]:.6g} s co-simulated")
     print(f"sequencer_ua = {-current * 1e6:.6g}")
+
+    # The core's mean current is added at every point, and the figures average only whole cycles
+    # after valid, where it holds.
     wave["i(vdd)"] = wave["i(vdd)"] + current
     return wave
 

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Split the routed sequencer into its core and its output buffers.
-
-The core (every cell but the buffers that drive the output ports) is written as module
-sequencer_core with the ports clk, pd and the buffer inputs bias_en_q, int_rst_q, run_q and
-valid_q. A second file holds sequencer_cosim, a wrapper with one input and one output vector
-for ngspice's d_cosim. The output buffers stay on transistors in the whole-modulator runs.
-"""
+"""Split the routed sequencer into its core and its output buffers, and wrap the core for d_cosim."""
 
 import argparse
 import re
