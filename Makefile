@@ -25,15 +25,17 @@ all: netlist
 
 help:
 	@echo 'Designer targets (times are for one run on an idle core):'
-	@echo '  make typ VIN=0.25 PD=0   whole modulator at typical, prints the recovered input      15 min'
+	@echo '  make typ VIN=0.25 PD=0   whole modulator at typical, prints the recovered input      14 min'
 	@echo '  make typ PD=1            power-down bench at typical, 27 C                           3 min'
-	@echo '  make netlist             every netlist under build/                                  10 s'
+	@echo '  make netlist             every netlist under build/, the sequencer through the flow  1 min'
 	@echo '  make layout              tap array GDS, own rule script, DRC, LVS, extraction        2 min'
+	@echo '  make layout-rc           tap array with wire resistance: weights and coupling        1 min'
+	@echo '  make wakeup-rc           wake-up run at typical on the array with wire resistance    25 min'
 	@echo '  make model               real-number model bench at every corner                     3 min a corner'
 	@echo '  make corners             every bench at every corner                                 60 min on 8 cores'
 	@echo '  make mc                  50-sample mismatch sets of psrr, tap_weights and ota_loop   10 min on 8 cores'
 	@echo '  make check               unit tests, then signoff run on every configuration         30 min on 8 cores'
-	@echo '  make datasheet           doc/datasheet.md and its plots from the last signoff run    1 min'
+	@echo '  make datasheet           doc/datasheet.md and its plots from the last signoff run    8 min'
 	@echo '  make figures             the OTA schematic figure in doc/                            10 s'
 	@echo '  make psrr-zeros          psrr with the DAC held at all zeros, 50 samples, slow_cold  5 min'
 	@echo '  make crossings           shortest bench of each block at the crossings               30 min on 8 cores'
@@ -44,7 +46,7 @@ help:
 
 # tools, kit and Python modules, named when one is missing
 need-build:
-	@$(NEED) kit xschem tclsh yosys python:numpy
+	@$(NEED) kit flow xschem tclsh yosys openroad iverilog python:numpy
 
 need-sim: need-build
 	@$(NEED) ngspice signoff
@@ -114,7 +116,7 @@ build/sequencer.v: rtl/sequencer.sv scripts/synth.tcl | need-build
 ROUTED := build/sequencer_flow/orfs/results/ihp-sg13g2/sequencer/base/6_final.v
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-$(ROUTED): rtl/sequencer.sv flow/config.mk flow/sequencer.sdc scripts/sequencer_flow.tcl
+$(ROUTED): rtl/sequencer.sv flow/config.mk flow/sequencer.sdc scripts/sequencer_flow.tcl | need-build
 	tclsh scripts/sequencer_flow.tcl build/sequencer_flow
 
 build/sequencer_core.v build/sequencer_cosim.v &: $(ROUTED) scripts/sequencer_core.py
@@ -126,7 +128,7 @@ build/sequencer_core.spice: build/sequencer_core.v scripts/spice_netlist.tcl
 # the kit's models draw a harmless 'sorry' for every ifnone path
 build/sequencer_cosim.vvp: build/sequencer_cosim.v build/sequencer_core.v
 	iverilog -g2012 -s sequencer_cosim -o $@ $^ $(KIT_VERILOG)/sg13g2_udp.v $(KIT_VERILOG)/sg13g2_stdcell.v \
-	    > build/sequencer_cosim.log 2>&1
+	    > build/sequencer_cosim.log 2>&1 || { echo "iverilog failed on the sequencer's core, see build/sequencer_cosim.log"; exit 1; }
 
 netlist: $(NETLISTS) build/sequencer_core.spice build/sequencer_cosim.vvp benches/clock.sp
 
