@@ -1914,3 +1914,11 @@ Attempts
      - 12.5 minutes, 0.091% FS.
    * - Power-down bench with the routed sequencer on transistors at every corner
      - about 3.5 minutes each, at most 0.946 uA (fast_hot).
+   * - Wake-up command alone at typical on the redrawn array, idle machine, commit ad38e34
+       (``/usr/bin/time signoff sim signoff/gotfir.toml wakeup --corner typical``)
+     - 661 s of user CPU and 11.2 minutes of wall time for the whole command, every row met.
+
+In the CI run of commit 21cea50 (8 cores shared by every bench, redrawn array, capacitance only)
+the whole-modulator runs of the wake-up command took 547, 528 and 538 s of ngspice's analysis
+time at typical, slow_cold and fast_hot, and the whole command at most 10.5 minutes. The typical
+bench took 9.6 minutes and the power-down bench at most 2.6 minutes. ``make check`` took 898 s.

@@ -174,3 +174,188 @@ covers each:
        included, is therefore 1.91 MHz (6%), at slow_cold over 50 samples on the extracted
        array. On nominal devices it is 7.42 MHz (25%) at slow_cold and 10.46 MHz (35%) at the
        crossings.
+
+Review after sign-off
+---------------------
+
+The signed-off modulator was reviewed on a clean clone: CI run on a machine with a second load,
+the tap array extracted with wire resistance, the model compared with an ideal discrete-time
+loop, and the README's first example tried as a new user would. Its findings, with the fix and
+the run that covers each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, and result
+   * - S1
+     - The array extracted with wire resistance missed the tap weight row: worst weight error
+       0.57, 0.66 and 0.70% at slow_cold, typical and fast_hot against 0.5%, Rin 25.22 kOhm
+       for 24.93 kOhm. Single vias on 0.3 um joints, 0.3 um Metal2 virtual-ground rows fed
+       from opposite ends, and vgn took 16.2 fF from the joints of tap p0.
+     - high
+     - Array redrawn: 1 um Metal2 joint rows, two by two cuts at every joint, tap end and
+       riser, 5 um Metal5 virtual-ground rows with their pins at the centre, vss shields
+       between the rows and beside every virtual-ground stub (design notes, Tap array with
+       wire resistance). make layout-rc extracts it with wire resistance outside CI.
+     - make layout-rc (extracted layout with wire resistance): worst weight error 0.096,
+       0.111 and 0.120% at typical, slow_cold and fast_hot against 0.25%, Rin 24.937 kOhm,
+       worst mirror coupling 0.133 fF against 1 fF. make wakeup-rc at typical: valid
+       3.896 us, 0.140% FS, 0.337 mW. CI keeps the capacitance-only extraction: in the CI run of commit 21cea50, tap_array ended in SIGNOFF PASS with a worst weight
+       error of 0.027, 0.039 and 0.035%, and the planted segment fault was caught at 14.24 to
+       14.28%.
+   * - S2
+     - No circuit noise in any figure: no .noise run, and the model's SNDR held quantization,
+       jitter and supply noise only.
+     - medium
+     - noise bench: .noise of the held integrator with its real network, referred to the
+       source behind the 50 ohm resistors, 228.9 Hz to 10 kHz. Own row input_noise at
+       40 uV rms (a quarter of the model's in-band noise power at slow_cold, which costs
+       1 dB). The model adds the fitted density at the input as a seeded sequence.
+       tests/test_resistor_noise.py holds one rppd and one rhigh to 4kTR.
+     - noise bench in the CI run of commit 21cea50 (schematic, extracted tap array): 12.20, 11.00 and
+       12.90 uV rms at typical, slow_cold and fast_hot against 40 uV rms. The model's SNDR with
+       that noise is 73.50, 70.33 and 71.20 dB. tests/test_resistor_noise.py passes (4kTR to
+       within 0.1%).
+   * - S3
+     - The whole-modulator runs took 17.6 to 22.7 CPU minutes alone and 40 to 50 minutes of
+       wall time on a loaded machine, against time-outs of 45 and 50 minutes. typical_function
+       was ended by its time-out.
+     - medium
+     - Profiled (87% device evaluation, the sequencer's 564 transistors 48% of it). The
+       sequencer's core now runs in Icarus through d_cosim from the flow's routed netlist,
+       its four output buffers on transistors. The wake-up command runs the core alone on
+       transistors for its supply current and checks that valid agrees within a quarter
+       period. The power-down bench keeps the routed sequencer on transistors (design
+       notes, Cost of the whole-modulator runs).
+     - In the CI run of commit 21cea50, on 8 cores shared by every bench: the wake-up command took
+       at most 10.5 minutes at a corner (its transistor run 8.8 to 9.1 minutes of CPU), the
+       typical bench 9.6 minutes and the power-down bench 2.6 minutes, against time-outs of 50,
+       45 and 30 minutes. The wake-up command alone on an idle machine at typical took
+       11.1 minutes of CPU (commit ad38e34). valid agreed with the core's own transistor run at
+       every corner.
+   * - S4
+     - make typ VIN=0.25 PD=0 stopped at once on a fresh clone for want of the GDS, then ran
+       40 minutes silent and printed no recovered input. No make help, no message for a
+       missing PDK_ROOT, JOBS ignored by make layout and make signoff, make figures needing
+       tools that nothing installs, and tracked generated files rewritten by a fresh clone.
+     - medium
+     - make typ builds the netlists and the GDS first, prints a line as each phase starts and
+       the recovered input with its error and level at the end. make help lists the targets
+       with their times. scripts/need.sh stops with the name of a missing kit, tool or Python
+       module. JOBS reaches every signoff call. .ci/run installs rsvg-convert and pngquant.
+       Generated files are written under build/generated and copied only when they change.
+     - tests/test_make.py (need.sh with PDK_ROOT pointing at nokit, a fresh clone that
+       rewrites nothing). On a fresh clone of commit 21cea50, make typ VIN=0.25 PD=0
+       built the netlists and the GDS, printed a line at each phase and
+       ended with recovered_fs = 0.249133 and error_pct_fs = 0.0867 at VIN=0.25 FS, in
+       11.8 minutes, and git status showed no tracked file changed.
+   * - S5
+     - The model's supply term was twice too large (+-80 mV held at 20 dB moved the recovered
+       input by +-0.02 FS, not +-0.01), and the SNDR routine left 16 of 262 band bins
+       unscaled, so white noise read 0.27 dB low.
+     - low
+     - The noise gain of 2 applies to the offset alone. The routine scales the mean of the
+       counted bins to the whole band.
+     - tests/test_model.py holds +-80 mV at 20 dB to +-0.01 FS, and tests/test_spectrum.py
+       reads an impulse, whose windowed spectrum is flat, exactly. Both pass.
+   * - S6
+     - At +0.8 FS at slow_cold, a run without the clock holds left its pattern at 22.8 us for
+       19 cycles of ones and reached 0.414 V differential, with no cause found. No row judged
+       the integrator's swing or the runs of equal decisions.
+     - medium
+     - Rerun with the quantizer, clock gate, chain and integrator saved: the first chain
+       flip-flop's output flipped in one 1.07 ns step with its clock low, and the cell alone
+       at slow_cold holds its bit at 10 ps and 10 ns steps, so it was the solver and no block
+       stalled (design notes, Whole-modulator runs at slow_cold and fast_hot). Own rows on
+       the wake-up run at every corner: integrator_swing (peak after valid within the
+       plan's 0.08 V) and decision_runs (longest run of equal decisions within the model's
+       plus one).
+     - In the CI run of commit 21cea50: integrator_swing 60.2, 46.0 and 63.2 mV at typical, slow_cold and
+       fast_hot against 80 mV, and decision_runs 1 at every corner (longest runs 3, 3 and 4
+       against the model's 3, 3 and 4).
+   * - S7
+     - The design notes and the comment in signoff/gotfir.toml said that each extracted rppd
+       body was a net joined only by capacitors. All 172 bodies are on vss.
+     - low
+     - Both corrected. The 1 TOhm shunts stay for the stacked standard-cell nodes at slow_cold,
+       where an sg13g2_dfrbp_1 alone needs gmin stepping for its operating point.
+     - Read in both extracted netlists of the redrawn array: every rppd body on vss. The
+       quantizer bench at slow_cold gives the same figures with and without the shunts (72 s
+       against 98 s).
+
+Review of the changed plan
+--------------------------
+
+After the changes above, the plan with the redrawn array, the noise row and the co-simulated
+sequencer was reviewed from the specification and the changed plan alone, by working concrete
+cases through it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, and result
+   * - C1
+     - A wake-up bench budgeted at 14 minutes for its whole-modulator deck runs over 14
+       minutes as a command, since the sequencer's own run, the block decks and the model
+       come after it.
+     - medium
+     - The deck runs in about 12 CPU minutes, and the whole command is measured in CI, where
+       no bench shares results with another.
+     - In the CI run of commit 21cea50, the whole wake-up command took at most 10.5 minutes at a corner,
+       against a time-out of 50, and 11.1 minutes of CPU alone at typical.
+   * - C2
+     - Co-simulation hides the sequencer's timing at the power-down release and the hold of
+       run against the clock gate.
+     - medium
+     - The wake-up command runs the routed core on transistors at each corner and stops if
+       valid differs by more than a quarter period from the co-simulated run. The power-down
+       bench keeps the routed sequencer on transistors.
+     - Every wake-up run of CI makes that check (valid at 3.7957, 3.7958 and 3.7956 us in the CI run of commit 21cea50, each within a quarter period of the core's own run). Only the bench's one release point,
+       205 ns in the high half of the clock, is simulated.
+   * - C3
+     - The swing row's window and assumption: if it started at release, the reset transient
+       would set it.
+     - medium
+     - The window starts at valid, 8 cycles after int_rst is released. The model's peak at the
+       clock edges is printed beside the transistors' (model_x_edge_peak_v), but no row holds
+       the two together, since they differ by up to 8 mV at slow_cold. Coefficient faults are
+       caught by the SNDR row instead.
+     - In the CI run of commit 21cea50, the transistors' peak at the clock edges was 59.1, 45.1 and 61.8 mV
+       against the model's 58.8, 52.3 and 62.8 mV at typical, slow_cold and fast_hot, and
+       the integrator_swing row read at most 63.2 mV. The planted fault comp_taps_reversed
+       took the SNDR to 50.84 dB at slow_cold against 56 dB.
+   * - C4
+     - The run-length row catches only lost or stalled decisions and instability, not a small
+       coefficient error.
+     - low
+     - It is kept as that guard, and the planted fault comp_taps_reversed is caught by the
+       SNDR row.
+     - The rerun of the +0.8 FS excursion (19 cycles against the model's 9 plus one) would
+       fail it. In the CI run of commit 21cea50, decision_runs read 1 at every corner, and
+       comp_taps_reversed was caught by the SNDR row (50.84 to 51.57 dB).
+   * - C5
+     - The wide virtual-ground rows add capacitance (96 to 160 fF), which lowers the loop
+       bandwidth.
+     - medium
+     - ota_loop simulates the extracted array, so the bandwidth rows see the new load.
+     - In the CI run of commit 21cea50 on the redrawn array: unity-gain bandwidth 37.26 MHz at slow_cold,
+       31.78 MHz in the worst of 50 mismatch samples (sample 29), phase margin 64.78 degrees
+       and common-mode phase margin 69.50 degrees at fast_hot.
+   * - C6
+     - The noise on vref is not held by any row.
+     - low
+     - The datasheet states the vref noise that costs 1 dB of SNDR in the model at slow_cold,
+       found by scripts/vref_noise.py from probes that lose 4 dB or more.
+     - The datasheet's noise section: 1360 nV/rtHz (136 uV rms) from scripts/vref_noise.py on
+       the block figures of the model bench at slow_cold in the CI run of commit 21cea50
+       (model). No row holds it.

@@ -25,10 +25,10 @@ and a wake-up sequencer raises `valid` once the loop has settled.
 
 ## Results
 
-The figures below are from `signoff run signoff/gotfir.toml` in the CI run of commit 4a45a41
-(`bash .ci/run` on a fresh clone), at the corners of the specification: typical (tt, 1.2 V,
-27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs
-passives). Every bench that holds the tap array simulates its extracted netlist (Magic,
+The figures below are from `signoff run signoff/gotfir.toml` in the CI run of commit 21cea50
+(`bash .ci/run` on a fresh clone with an empty HOME), at the corners of the specification:
+typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V,
+85 C, bcs passives). Every bench that holds the tap array simulates its extracted netlist (Magic,
 capacitance only), and every other cell comes from its schematic, so each figure is from the
 schematic with the extracted tap array, except the two tap rows, which hold the extracted array
 alone, the SNDR row, which is from the model fed by block runs on the same netlists, and the
@@ -37,52 +37,72 @@ sequencer's rows. signoff writes the same table to build/signoff/gotfir/spec/tab
 
 | Row of the specification | Limit | Worst figure | Where | Bench |
 |---|---|---|---|---|
-| SNDR at -6 dBFS, 2 ns rms jitter (model) | 56 dB or more | 70.66 dB | slow_cold | model |
-| SNDR stretch goal (model, printed only) | 62 dB or more | 70.66 dB | slow_cold | model |
-| data-valid after power-down release, +0.5 FS | 5 us or less | 3.90 us | slow_cold | wakeup |
-| recovered input, 256 cycles after valid, +0.5 FS | 1% FS or less | 0.239% FS | fast_hot | wakeup |
-| recovered input at -0.25 FS | 1% FS or less | 0.093% FS | typical | typical |
-| model against transistors, +0.5 FS | 1% FS or less | 0.045% FS | slow_cold | wakeup |
-| active power, all supplies and vref | 1.6 mW or less | 0.337 mW | typical | wakeup |
+| SNDR at -6 dBFS, 2 ns rms jitter, circuit noise included (model) | 56 dB or more | 70.33 dB | slow_cold | model |
+| SNDR stretch goal (model, printed only) | 62 dB or more | 70.33 dB | slow_cold | model |
+| data-valid after power-down release, +0.5 FS | 5 us or less | 3.80 us | slow_cold | wakeup |
+| recovered input, 256 cycles after valid, +0.5 FS | 1% FS or less | 0.238% FS | fast_hot | wakeup |
+| recovered input at -0.25 FS | 1% FS or less | 0.089% FS | typical | typical |
+| model against transistors, +0.5 FS | 1% FS or less | 0.046% FS | slow_cold | wakeup |
+| active power, all supplies and vref | 1.6 mW or less | 0.338 mW | typical | wakeup |
 | OTA phase margin in the integrator | 60 degrees or more | 64.8 degrees | fast_hot | ota_loop |
-| OTA unity-gain bandwidth in the integrator | 30 MHz or more | 37.4 MHz | slow_cold | ota_loop |
-| OTA unity-gain bandwidth, worst of 50 samples (own row) | 30 MHz or more | 31.9 MHz | slow_cold | ota_loop |
-| common-mode loop phase margin | 60 degrees or more | 69.7 degrees | fast_hot | cm_loop |
-| supply rejection at 10 kHz, worst of 50 samples | 50 dB or more | 64.0 dB | slow_cold | psrr |
-| centre of the held integrator against full scale, worst of 50 samples (own row) | 0.76% FS or less | 0.251% FS | fast_hot | psrr |
+| OTA unity-gain bandwidth in the integrator | 30 MHz or more | 37.3 MHz | slow_cold | ota_loop |
+| OTA unity-gain bandwidth, worst of 50 samples (own row) | 30 MHz or more | 31.8 MHz | slow_cold | ota_loop |
+| common-mode loop phase margin | 60 degrees or more | 69.5 degrees | fast_hot | cm_loop |
+| supply rejection at 10 kHz, worst of 50 samples | 50 dB or more | 63.9 dB | slow_cold | psrr |
+| centre of the held integrator against full scale, worst of 50 samples (own row) | 0.76% FS or less | 0.272% FS | fast_hot | psrr |
+| input-referred circuit noise, 229 Hz to 10 kHz, .noise estimate (own row) | 40 uV rms or less | 12.9 uV rms | fast_hot | noise |
 | bias start-up to within 5% | 1.5 us or less | 0.110 us | fast_hot | bias_start |
-| power-down current at 85 C | 2 uA or less | 0.870 uA | fast_hot | powerdown |
+| power-down current at 85 C | 2 uA or less | 0.946 uA | fast_hot | powerdown |
 | decisions lost by the quantizer and chain (own row) | 0 | 0 | every corner | quantizer |
-| worst tap weight error, worst of 50 samples (own row) | 0.5% or less | 0.228% | slow_cold | tap_weights |
-| tap weight sum error, worst of 50 samples (own row) | 0.2% or less | 0.132% | slow_cold | tap_weights |
+| integrator peak after valid, each output (own row) | 0.08 V or less | 0.063 V | fast_hot | wakeup |
+| longest run of equal decisions after valid, model's plus one less the transistors' (own row) | 0 or more | 1 | every corner | wakeup |
+| worst tap weight error, worst of 50 samples (own row) | 0.5% or less | 0.169% | slow_cold | tap_weights |
+| tap weight sum error, worst of 50 samples (own row) | 0.2% or less | 0.137% | slow_cold | tap_weights |
 | sequencer testbench failures, RTL and gates, alone and in the model | 0 | 0 | Icarus | sequencer |
 | sequencer outputs unknown after reset | 0 | 0 | Icarus | sequencer |
 | sequencer setup slack, slow and fast, 5% derate | 0 ns or more | 88.72 ns | routed | sequencer_flow |
 | sequencer hold slack, slow and fast, 5% derate | 0 ns or more | 0.125 ns | routed | sequencer_flow |
 | sequencer detailed-routing violations | 0 | 0 | routed | sequencer_flow |
 
-Every row is met. The four planted faults were caught in the same run: Miller capacitors drawn
-at a tenth of their width took the OTA's phase margin to -13.1 degrees at fast_hot, compensation
-resistors drawn in reverse order took the model's SNDR to 51.3 dB at fast_hot, the BIAS state
-counted one cycle short gave 40 failures in the sequencer's testbenches (2 each on the RTL and
-the gates alone, 18 each inside the model), and the tap segment left out of the drawn array took
-the weight error to 14.28%.
+Every row is met, and both configurations ended in SIGNOFF PASS. The four planted faults were
+caught in the same run: Miller capacitors drawn at a tenth of their width took the OTA's phase
+margin to -12.9 degrees at fast_hot, compensation resistors drawn in reverse order took the
+model's SNDR to 50.8 dB at slow_cold, the BIAS state counted one cycle short gave 40 failures in
+the sequencer's testbenches, and the tap segment left out of the drawn array took the weight
+error to 14.28%.
 
 | Model at -6 dBFS, 2 ns rms jitter | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| SNDR, 8-tap FIR DAC | 73.17 dB | 70.66 dB | 71.91 dB |
-| SNDR, one NRZ tap | 48.04 dB | 48.61 dB | 47.44 dB |
+| SNDR, 8-tap FIR DAC, circuit noise included | 73.50 dB | 70.33 dB | 71.20 dB |
+| SNDR, one NRZ tap | 47.86 dB | 48.34 dB | 47.43 dB |
 | recovered +0.5 FS, model | 0.49817 | 0.49848 | 0.49743 |
-| recovered +0.5 FS, transistors | 0.49831 | 0.49893 | 0.49761 |
-| model against transistors | 0.014% FS | 0.045% FS | 0.018% FS |
+| recovered +0.5 FS, transistors | 0.49830 | 0.49893 | 0.49762 |
+| model against transistors | 0.013% FS | 0.046% FS | 0.019% FS |
 
 | Wake-up run, +0.5 FS | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| data-valid after release | 3.8955 us | 3.8958 us | 3.8954 us |
-| recovered error | 0.169% FS | 0.107% FS | 0.239% FS |
-| current from vdd | 254.8 uA | 172.1 uA | 344.3 uA |
-| current from vref | 39.2 uA | 33.4 uA | 49.2 uA |
-| power | 0.337 mW | 0.213 mW | 0.494 mW |
+| data-valid after release | 3.7957 us | 3.7958 us | 3.7956 us |
+| recovered error | 0.170% FS | 0.107% FS | 0.238% FS |
+| current from vdd, sequencer core included | 255.3 uA | 172.7 uA | 345.0 uA |
+| of which the sequencer core, from its own run | 2.87 uA | 2.57 uA | 3.92 uA |
+| current from vref | 39.8 uA | 33.9 uA | 49.7 uA |
+| power | 0.338 mW | 0.214 mW | 0.495 mW |
+| integrator peak after valid, each output | 60.2 mV | 46.0 mV | 63.2 mV |
+| longest run of equal decisions, transistors and model | 3 and 3 | 3 and 3 | 4 and 4 |
+
+| Noise bench, referred to the source behind 50 ohm | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| in band, 229 Hz to 10 kHz | 12.20 uV rms | 11.00 uV rms | 12.90 uV rms |
+| density at 10 Hz | 1840 nV/rtHz | 1652 nV/rtHz | 1951 nV/rtHz |
+| density at 1 kHz | 190 nV/rtHz | 171 nV/rtHz | 201 nV/rtHz |
+| density at 10 kHz | 74.4 nV/rtHz | 67.5 nV/rtHz | 78.3 nV/rtHz |
+
+ngspice's devices are silent in transient, so the circuit noise is an estimate from .noise of the
+held integrator at its centre, and the model adds it at the input (see Real-number model). The
+flicker noise of the OTA's input pair sets most of it. In the model the white noise on vref that costs
+1 dB of SNDR at slow_cold is about 1360 nV/rtHz, 136 uV rms in 10 kHz (scripts/vref_noise.py on
+the model bench's block figures of the same CI run, run by `make datasheet`; design notes, Noise
+on vref).
 
 The wake-up and typical runs complete at every corner. The recovered figures are taken with
 each input driven from a 50 ohm source with 1 pF of pad at the pin. That source sets most of the
@@ -94,7 +114,7 @@ In power-down each input draws 16.4 uA at typical and 20.1 uA at fast_hot from i
 through the parked taps and the feedforward resistors (powerdown bench, 85 C). That current is
 not a supply current and is not counted in the power-down row.
 
-Rows that are not met or not built are listed in signoff/pending, which CI prints.
+Rows that are not met or not built are listed in signoff/pending, which CI prints. It is empty.
 
 ## Real-number model
 
@@ -107,7 +127,7 @@ sequencer's own RTL, so the model wakes up through the same states as the macro.
 | Module | Block | Equation or behaviour |
 |---|---|---|
 | input_network | 50 ohm source against the pin | pin = source / (1 + Rsource (1/Rin + 1/Rff)) |
-| integrator | OTA and integrating capacitors | tau dx/dt = pin - v + 2 (Vos + vdd noise / PSRR) / vref - 2 x / A, then a lag of 1/(2 pi UGB) |
+| integrator | OTA and integrating capacitors | tau dx/dt = pin - v + (2 Vos + vdd / PSRR) / vref - 2 x / A, then a lag of 1/(2 pi UGB) |
 | summer | compensation taps and summing resistors | q = x + ff pin - sum c(i) y(i) |
 | quantizer | StrongARM and SR latch | sign of q at the rising edge of the gated clock, out after the measured delay |
 | fir_dac | chain and main taps | 8 flip-flops on the falling edge, cleared until run, v = sum h(i) y(i) |
@@ -119,7 +139,11 @@ signoff gives (OTA gain, loop unity-gain bandwidth and offset from the ota_loop 
 supply rejection from psrr, quantizer delay, main tap weights of the extracted array, summing
 weights of comp_sum, Rin, Rff and the integrating capacitance), prints them and the model
 parameters made from them, and then runs the model with 2 ns rms of white jitter on every clock
-edge and 10 mV rms of white supply noise drawn once a cycle, both from fixed seeds. The input is
+edge, 10 mV rms of white supply noise drawn once a cycle and the circuit noise of the noise bench
+at the same corner, all from fixed seeds. The circuit noise is the fitted density of that bench
+(a white level and a 1/f corner), drawn as a seeded sequence of one value a period and added to
+the source ahead of the 50 ohm divider. The factor 2 on the offset is the noise gain at the
+virtual ground. The supply term has none, because the psrr bench refers its figure to the input. The input is
 0.5 FS at the source at 1029.97 Hz (bin 27 of 262144, coherent), behind 50 ohm. sndr_db is
 taken over 10 kHz with a four-term Blackman-Harris window. The same run with one NRZ tap of the
 same full scale, and the compensation that its loop needs, gives sndr_nrz_db.
@@ -175,7 +199,8 @@ from signoff/crossings/crossings.toml. `make -j4 levels` runs the whole modulato
 -0.75, -0.25, +0.25 and +0.75 FS, and `make -j2 swing` runs it at +0.8 FS at slow_cold and
 -0.8 FS at fast_hot, where the integrator swings most. Each of these whole-modulator runs took
 15 to 17 minutes with six at once on 8 cores, and every figure met its row. These figures were
-taken before the wake-up bench also ran the model.
+taken before the wake-up bench also ran the model, on the tap array before its redraw for wire
+resistance and with the sequencer on transistors, and these runs were not repeated since.
 
 ## Sequencer
 
@@ -207,10 +232,23 @@ release is synchronized), a 5% derate, and the slow (1.08 V, 125 C) and fast (1.
 Liberty files of the kit. It routes on a die of 100 x 100 um and prints the worst setup and hold
 slack over both corners and the detailed-routing violations.
 
-The whole-modulator runs simulate the Yosys netlist, not the routed one, because OpenROAD writes
-the ports of the routed netlist in alphabetical order, the levels above connect the sequencer by
-position, and the SPICE converter does not yet restore the order. The routed netlist adds three
-clock buffers, six port and repair buffers and a tie cell to the 50 cells of the Yosys netlist.
+The whole-modulator runs simulate the routed netlist. `make netlist` runs the flow into
+build/sequencer_flow, and scripts/sequencer_core.py splits 6_final.v into the core and the four
+buffers that drive the output ports, writing the core with the port order that the levels above
+use. The core runs in Icarus inside the transistor runs, through ngspice's d_cosim behind
+adc_bridge and dac_bridge models with the delays and edges of the kit's cells
+(spice/sequencer_cosim.spice), and the four output buffers stay on transistors so that every
+load of the sequencer sees a real driver. The wake-up command then runs the core alone on
+transistors through the same release, adds its mean supply current after valid to the power
+figures (sequencer_ua), and stops if valid rises more than a quarter period apart in the two
+runs. The power-down bench keeps the whole routed sequencer on transistors
+(spice/sequencer_routed.spice).
+
+| Bench | On transistors | As logic in Icarus |
+|---|---|---|
+| wakeup and typical | every block of the modulator, the sequencer's four output buffers and the bench's load buffers (wakeup also runs the sequencer's core alone) | the routed sequencer's core (56 cells) |
+| powerdown | the whole modulator with the routed sequencer, and a second clock path and sequencer on their own supply | nothing |
+| every other bench | the blocks it names | nothing |
 
 ## Layout
 
@@ -220,9 +258,12 @@ that Magic leaves out of rppd. It holds Rin and the 16 main taps as 172 rppd col
 a pitch of 3 um, interdigitated in a common-centroid order between two dummy columns at each
 end, and the 16 drivers in a row below them between the vss and vref rails. Each Rin is two
 parallel strings of two 192.6 um segments in the eight centre columns, four times the area of a
-single string, because the mismatch of Rin sets the sum of the tap weights. The array measures
-533.0 x 259.3 um (138,207 um2, from `signoff run signoff/tap_array.toml` on the extracted
-layout).
+single string, because the mismatch of Rin sets the sum of the tap weights. The routing is drawn
+for low resistance: 1 um Metal2 joint rows with two by two via cuts at every joint, tap end and
+riser, and 5 um Metal5 virtual-ground rows with the vgp and vgn pins at their centre. vss lines
+shield the virtual-ground rows from the tap rows and from each other, and run beside every
+virtual-ground stub. The array measures 533.0 x 303.4 um (161,712 um2, from `signoff run
+signoff/tap_array.toml` on the extracted layout).
 
 ![tap array](doc/tap_array_layout.png)
 
@@ -230,6 +271,8 @@ layout).
 make layout                    # GDS in build/layout, own rule script, then DRC, LVS and extraction
 make doc/tap_array_layout.png  # the picture above, drawn from the GDS
 signoff run signoff/tap_array.toml
+make layout-rc                 # the same GDS extracted with wire resistance (outside CI)
+make wakeup-rc                 # the wake-up run at typical on that extraction (outside CI)
 ```
 
 signoff checks the array with the kit's DRC deck (antenna and density rules are not run), netgen
@@ -244,14 +287,18 @@ worst figure and the violations of each and fails on any violation.
 | LVS | unique match |
 | worst tap weight error, typical, slow_cold, fast_hot | 0.027%, 0.039%, 0.035% |
 | tap weight sum error, typical, slow_cold, fast_hot | 0.020%, 0.041%, 0.038% |
-| worst tap weight error of 50 mismatch samples, typical, slow_cold, fast_hot | 0.217%, 0.228%, 0.224% |
-| worst tap weight sum error of 50 mismatch samples, typical, slow_cold, fast_hot | 0.112%, 0.132%, 0.129% |
+| worst tap weight error of 50 mismatch samples, typical, slow_cold, fast_hot | 0.157%, 0.169%, 0.165% |
+| worst tap weight sum error of 50 mismatch samples, typical, slow_cold, fast_hot | 0.117%, 0.137%, 0.134% |
+| worst tap weight error with wire resistance, typical, slow_cold, fast_hot | 0.096%, 0.111%, 0.120% |
+| worst coupling of a tap to a virtual ground against its mirror tap's, with wire resistance | 0.133 fF |
 | largest distance from N+ active to a substrate tie | 11.10 um |
-| space beside wide Metal1 over a run above 1 um | 5.17 um |
+| space beside wide Metal1 | 0.800 um or more |
 
-The first weight row is from `signoff run signoff/tap_array.toml` and the two mismatch rows
-from `signoff run signoff/gotfir.toml`, both in the CI run of commit c3b2522, and the sum row
-from `signoff sim signoff/tap_array.toml tap_weights`.
+The first two rows of weights are from `signoff run signoff/tap_array.toml` and the two mismatch
+rows from `signoff run signoff/gotfir.toml`, both in the CI run of commit 21cea50. The rows with
+wire resistance are from `make layout-rc` on the same drawing (design notes, Tap array with wire
+resistance), which extracts the array with parasitics = "rc" and holds every weight to 0.25% and
+every mirror coupling to 1 fF. The two rule figures are from scripts/rules.py (`make rules`).
 
 ## Sign-off
 
@@ -263,7 +310,7 @@ reason, and CI prints that list.
 
 The limits are those of the specification, in signoff/gotfir.limits.toml, a copy of the locked
 file that is never edited here. Benches are plain ngspice decks in benches/, except wakeup,
-model, psrr and cm_loop, commands that write their own decks, and the two sequencer benches.
+model, psrr, noise and cm_loop, commands that write their own decks, and the two sequencer benches.
 `benches/sequencer.tcl` runs both sequencer testbenches in Icarus on the RTL and on the
 synthesized gates and prints the sums of failures and unknown outputs, and
 `scripts/sequencer_flow.tcl` runs the kit's stock OpenROAD flow (see Sequencer). cm_loop copies the ota from the netlist under
@@ -281,35 +328,37 @@ closes inside that cell.
 | model/ | the real-number model in SystemVerilog, one module a block, and its testbench |
 | flow/ | the OpenROAD flow's configuration and constraints of the sequencer |
 | layout/ | the Magic script that draws the tap array |
-| scripts/ | the tap script, the bench clock writer, the DC estimator, the schematic writer, the netlist comparison of leaf cells, synthesis, the SPICE converter of the sequencer, the EXTBlock step, the own rule script, the layout picture, the model runner, the SNDR routine, the sequencer's flow script and the datasheet writer |
-| benches/ | ngspice decks, the clock of the whole-modulator decks (clock.sp, generated by scripts/clock.py), the wakeup, model, psrr and cm_loop commands, the block decks of the model, the sequencer bench and the recovery of whole-modulator figures |
+| scripts/ | the set-up check (need.sh), the tap script, the bench clock writer, the DC estimator, the schematic writer, the netlist comparison of leaf cells, synthesis, the sequencer's flow script, the splitter of the routed sequencer (sequencer_core.py), the SPICE converter of the sequencer, the EXTBlock step, the own rule script, the coupling check of the array with wire resistance, the layout picture, the model runner, the SNDR routine, the vref noise search and the datasheet writer |
+| benches/ | ngspice decks, the clock of the whole-modulator decks (clock.sp, generated by scripts/clock.py), the wakeup, model, psrr, noise and cm_loop commands, the block decks of the model, the sequencer bench and the recovery of whole-modulator figures |
 | tests/ | unit tests, test inputs in tests/cases, planted faults in tests/faults, the sequencer's testbenches |
-| signoff/ | the sign-off configuration, the locked limits, the list of open items and the crossings configuration, which CI does not run |
+| signoff/ | the sign-off configurations, the locked limits, the list of open items, and the crossings and wire-resistance configurations, which CI does not run |
 | doc/ | design review, design notes, the datasheet and its plots (made by `make datasheet`), the OTA schematic figure (made by `make figures`) and the picture of the tap array layout |
 
 ## CPU time
 
-Measured in the CI run of commit 4a45a41 (`bash .ci/run` on a fresh clone, 8 cores), as the wall
-time of each single-threaded run or command from its first file to its last, which bounds its
-CPU time. The runs of `signoff run signoff/gotfir.toml` took 134 minutes in all, before the
-planted faults.
+Measured in the CI run of commit 21cea50 (`bash .ci/run` on a fresh clone, 8 cores, `make check`
+in 898 s), as the wall time of each single-threaded run or command from its first file to its
+last, which bounds its CPU time. The runs of `signoff run signoff/gotfir.toml` took 70 minutes in
+all, before the planted faults.
 
-| Bench | Runs | Minutes in all | Longest run, minutes |
-|---|---|---|---|
-| wakeup | 3 | 67.6 | 22.7 |
-| typical | 1 | 22.1 | 22.1 |
-| psrr | 150 | 16.0 | 0.2 |
-| powerdown | 3 | 8.4 | 3.1 |
-| model | 3 | 7.4 | 2.5 |
-| ota_loop | 53 | 5.8 | 0.3 |
-| quantizer | 3 | 2.9 | 1.1 |
-| tap_weights | 150 | 2.0 | 0.0 |
-| sequencer_flow | 1 | 1.1 | 1.1 |
-| cm_loop | 3 | 0.3 | 0.1 |
-| bias_start | 3 | 0.1 | 0.0 |
-| sequencer | 1 | 0.0 | 0.0 |
+| Bench | Runs | Minutes in all | Longest run, minutes | Time-out, minutes |
+|---|---|---|---|---|
+| wakeup | 3 | 31.3 | 10.5 | 50 |
+| typical | 1 | 9.6 | 9.6 | 45 |
+| psrr | 150 | 9.1 | 0.1 | 30 |
+| powerdown | 3 | 7.7 | 2.6 | 30 |
+| model | 3 | 4.0 | 1.4 | 10 |
+| ota_loop | 53 | 3.8 | 0.1 | 30 |
+| quantizer | 3 | 2.2 | 0.8 | 30 |
+| tap_weights | 150 | 1.3 | 0.0 | 30 |
+| sequencer_flow | 1 | 0.9 | 0.9 | 30 |
+| noise | 3 | 0.2 | 0.1 | 30 |
+| cm_loop | 3 | 0.2 | 0.1 | 30 |
+| bias_start | 3 | 0.1 | 0.0 | 30 |
+| sequencer | 1 | 0.0 | 0.0 | 30 |
 
-The wake-up run, whole modulator and then the block decks and the model, is the longest at
-22.7 minutes at one corner. The model bench, block decks included, took at most 2.5 minutes at a
-corner, and the sequencer's flow 1.1 minutes. These runs shared the 8 cores, so each took longer
-than alone (17.6 minutes for the whole-modulator run in an earlier CI run).
+The wake-up command is the longest at 10.5 minutes at one corner: the whole-modulator run
+(8.8 to 9.1 minutes of ngspice's analysis time), the sequencer core's own run, the block decks
+and the model. Alone on an idle machine it took 11.1 minutes of CPU at typical (commit ad38e34).
+Before the sequencer's core ran in Icarus the whole-modulator run alone took about 21.5 minutes
+of CPU (design notes, Cost of the whole-modulator runs).
