@@ -29,8 +29,9 @@ help:
 	@echo '  make typ PD=1            power-down bench at typical, 27 C                           3 min'
 	@echo '  make netlist             every netlist under build/, the sequencer through the flow  1 min'
 	@echo '  make layout              tap array GDS, own rule script, DRC, LVS, extraction        2 min'
-	@echo '  make layout-rc           tap array with wire resistance: weights and coupling        1 min'
-	@echo '  make wakeup-rc           wake-up run at typical on the array with wire resistance    25 min'
+	@echo '  make layout-rc           taps-rc, then wakeup-rc                                     13 min'
+	@echo '  make taps-rc             tap array with wire resistance: weights and coupling        1 min'
+	@echo '  make wakeup-rc           wake-up run at typical on the array with wire resistance    12 min'
 	@echo '  make model               real-number model bench at every corner                     3 min a corner'
 	@echo '  make corners             every bench at every corner                                 60 min on 8 cores'
 	@echo '  make mc                  50-sample mismatch sets of psrr, tap_weights and ota_loop   10 min on 8 cores'
@@ -166,7 +167,6 @@ taps-rc: build/layout/tap_array.gds build/xschem/tap_array.spice | need-sim
 	$(SIM) --out build/signoff/tap_array_rc signoff/rc/tap_array_rc.toml tap_weights | grep -E '^(tap_weights|row|Not)'
 	$(PYTHON) scripts/tap_coupling.py --max-ff 1 build/signoff/tap_array_rc/netlists/tap_array.spice
 
-# about 20 minutes of CPU
 wakeup-rc: netlist build/layout/tap_array.gds $(RC_CONFIG) | need-sim
 	$(SIM) --out build/signoff/wakeup_rc $(RC_CONFIG) wakeup --corner typical | grep -E '^(wakeup|row|Not)'
 

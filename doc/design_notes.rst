@@ -1649,6 +1649,12 @@ The run did not stop on a time step and met all four rows. Its Rin in the model'
 24.937 kOhm. The wake-up bench was not run on the redrawn array with capacitance only, so the
 change of the recovered error is not split between the redraw and the wires.
 
+``make layout-rc`` on a fresh clone of commit 21cea50, with the sequencer's core co-simulated,
+repeated the weights and the coupling exactly (0.096, 0.111 and 0.120%, 0.133 fF). Its wake-up
+run at typical gave valid 3.7957 us, 0.141% FS, a model gap of 0.013% FS, 0.338 mW, an
+integrator peak of 60.4 mV and a run margin of 1, every row met, and the whole target took 12.5
+minutes of CPU. On the same commit with capacitance only, the CI run gave 0.170% FS.
+
 Cost of the whole-modulator runs
 --------------------------------
 

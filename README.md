@@ -271,8 +271,9 @@ signoff/tap_array.toml` on the extracted layout).
 make layout                    # GDS in build/layout, own rule script, then DRC, LVS and extraction
 make doc/tap_array_layout.png  # the picture above, drawn from the GDS
 signoff run signoff/tap_array.toml
-make layout-rc                 # the same GDS extracted with wire resistance (outside CI)
-make wakeup-rc                 # the wake-up run at typical on that extraction (outside CI)
+make taps-rc                   # the same GDS extracted with wire resistance: weights, coupling
+make wakeup-rc                 # the wake-up run at typical on that extraction
+make layout-rc                 # both, outside CI
 ```
 
 signoff checks the array with the kit's DRC deck (antenna and density rules are not run), netgen
