@@ -59,7 +59,6 @@ need-layout: need-build
 # copy is replaced only when it differs, so a fresh clone whose checkout times put a generator
 # after its output rewrites nothing.
 define replace_if_changed
-	@mkdir -p $(GENERATED_DIR)
 	@if cmp -s $(GENERATED_DIR)/$(notdir $(1)) $(1); then rm -f $(GENERATED_DIR)/$(notdir $(1)); \
 	else mv -f $(GENERATED_DIR)/$(notdir $(1)) $(1) && echo "updated $(1)"; fi
 endef
