@@ -299,7 +299,8 @@ The first two rows of weights are from `signoff run signoff/tap_array.toml` and 
 rows from `signoff run signoff/gotfir.toml`, both in the CI run of commit 21cea50. The rows with
 wire resistance are from `make layout-rc` on the same drawing (design notes, Tap array with wire
 resistance), which extracts the array with parasitics = "rc" and holds every weight to 0.25% and
-every mirror coupling to 1 fF. The two rule figures are from scripts/rules.py (`make rules`).
+every mirror coupling to 1 fF. The two rule figures are from scripts/rules.py (`make rules`) on the
+array's GDS in the same CI run.
 
 ## Sign-off
 
