@@ -12,7 +12,7 @@ C {iopin.sym} -560 300 0 1 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -420 -300 0 0 {name=MS1 model=sg13_lv_pmos spiceprefix=X w=0.15u l=20u ng=1 m=1}
 T {weak pull-up, a
 fraction of a microamp} -395 -256 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -420 -100 0 0 {name=MS2 model=sg13_lv_nmos spiceprefix=X w=8u l=1u ng=2 m=2}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 -100 0 0 {name=MS2 model=sg13_lv_nmos spiceprefix=X w=16u l=2u ng=2 m=2}
 T {half of m1, overpowers
 ms1 at every corner} -395 -56 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=MN3 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1}
@@ -20,26 +20,28 @@ T {holds the start-up
 gate at vss} -175 44 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -330 -170 0 0 {name=W7 model=cparasitic spiceprefix=X C=1f}
 T {start-up gate} -315 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 20 -480 0 1 {name=M3 model=sg13_lv_pmos spiceprefix=X w=4u l=2u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 -480 0 1 {name=M3 model=sg13_lv_pmos spiceprefix=X w=8u l=4u ng=1 m=1}
 T {mirror into the diode
-branch} -55 -505 0 1 0.2 0.2 {}
+branch, 32 um2 for matching} -55 -505 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 -300 0 1 {name=M5 model=sg13_lv_nmos spiceprefix=X w=2u l=1u ng=1 m=4}
 T {level shift for the
 cascode gates, small
 for a fast nx} -5 -256 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 -120 0 1 {name=M1 model=sg13_lv_nmos spiceprefix=X w=8u l=1u ng=2 m=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 -120 0 1 {name=M1 model=sg13_lv_nmos spiceprefix=X w=16u l=2u ng=2 m=4}
 T {near weak inversion at
-4 ua} -5 -76 0 1 0.2 0.2 {}
+4 ua, 128 um2 because
+its offset sets most of
+the current spread} -5 -76 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 60 0 1 {name=MN4 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=1 m=1}
 T {foot of the diode,
 same density as mn6} -5 104 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 -480 0 0 {name=M4 model=sg13_lv_pmos spiceprefix=X w=4u l=2u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -480 0 0 {name=M4 model=sg13_lv_pmos spiceprefix=X w=8u l=4u ng=1 m=1}
 T {diode of the
 degenerated branch} 405 -436 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 -300 0 0 {name=M6 model=sg13_lv_nmos spiceprefix=X w=2u l=1u ng=1 m=4}
 T {holds m2 drain at m1
 drain against vdd} 405 -256 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 -120 0 0 {name=M2 model=sg13_lv_nmos spiceprefix=X w=8u l=1u ng=2 m=16}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -120 0 0 {name=M2 model=sg13_lv_nmos spiceprefix=X w=16u l=2u ng=2 m=16}
 T {four times m1 for the
 delta vgs across r1} 405 -76 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 20 0 0 {name=R1 model=rppd spiceprefix=X w=2u l=80u m=1 b=0 body=vss text_size_3=0}
@@ -51,7 +53,7 @@ of it} 405 184 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 -300 0 0 {name=M8 model=sg13_lv_nmos spiceprefix=X w=2u l=1u ng=1 m=5}
 T {holds m7 drain at m1
 drain} 705 -256 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 -120 0 0 {name=M7 model=sg13_lv_nmos spiceprefix=X w=8u l=1u ng=2 m=5}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -120 0 0 {name=M7 model=sg13_lv_nmos spiceprefix=X w=16u l=2u ng=2 m=5}
 T {five units for 5 ua
 out of 4 ua} 705 -76 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 140 0 0 {name=MN6 model=sg13_lv_nmos spiceprefix=X w=5u l=0.13u ng=1 m=1}
