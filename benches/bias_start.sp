@@ -10,20 +10,32 @@ xbuf en1 en_src vlogic 0 sg13g2_buf_1
 xinv en1_b en1 vlogic 0 sg13g2_inv_1
 xdut1 en1 en1_b ib1 vdd1 0 bias
 vsense1 load1 ib1 0
-xload1 load1 load1 vdd1 vdd1 sg13_lv_pmos w=4u l=1u ng=1 m=1
+vota1 vddota1 0 {vdd}
+xota1 vgn1 vgp1 outp1 outn1 cm load1 en1 en1_b vddota1 0 ota
+xcap1 vgp1 vgn1 outp1 outn1 vlogic 0 vddota1 0 int_cap
+xrinp1 vgp1 cm 0 rppd w=2u l=192.61u m=1 b=0
+xrinn1 vgn1 cm 0 rppd w=2u l=192.61u m=1 b=0
 
 * ramp: supply rises from 0 in 1 us, en tied to it
 vdd2 vdd2 0 pwl(0 0 1u {vdd})
 xdut2 vdd2 0 ib2 vdd2 0 bias
 vsense2 load2 ib2 0
-xload2 load2 load2 vdd2 vdd2 sg13_lv_pmos w=4u l=1u ng=1 m=1
+vota2 vddota2 0 pwl(0 0 1u {vdd})
+xota2 vgn2 vgp2 outp2 outn2 cm load2 vdd2 0 vddota2 0 ota
+xcap2 vgp2 vgn2 outp2 outn2 vdd2 0 vddota2 0 int_cap
+xrinp2 vgp2 cm 0 rppd w=2u l=192.61u m=1 b=0
+xrinn2 vgn2 cm 0 rppd w=2u l=192.61u m=1 b=0
+
+* The OTA on ibias is the load that the BIAS state waits for, held as in that state: the
+* integrator in reset and its inputs at vcm through rin.
+vcmsrc cm 0 {vcm}
 
 * power-down leakage of the cell and its load, from the operating point at t = 0
 * where en is low and the ramp supply is at 0 V
 .control
-save v(en1) v(vdd1) i(vsense1) i(vsense2) i(vdd1) i(vdd2)
+save v(en1) v(vdd1) i(vsense1) i(vsense2) i(vdd1) i(vdd2) i(vota1) i(vota2)
 op
-let off_ua = -i(vdd1) * 1e6
+let off_ua = -(i(vdd1) + i(vota1)) * 1e6
 print off_ua
 
 * uic starts every node at 0 V, so the release run reaches power-down through
@@ -33,6 +45,8 @@ tran 1n 4u uic
 meas tran ibias1 avg i(vsense1) from=3.5u to=4u
 meas tran ibias2 avg i(vsense2) from=3.5u to=4u
 meas tran supply1 avg i(vdd1) from=3.5u to=4u
+meas tran ota1 avg i(vota1) from=3.5u to=4u
+meas tran ota2 avg i(vota2) from=3.5u to=4u
 
 let half = v(vdd1) / 2
 meas tran release when v(en1)=half rise=1
@@ -40,14 +54,21 @@ let error1 = abs(i(vsense1) / ibias1 - 1)
 let error2 = abs(i(vsense2) / ibias2 - 1)
 meas tran settle1 when error1=0.05 cross=last
 meas tran settle2 when error2=0.05 cross=last
+let error3 = abs(i(vota1) / ota1 - 1)
+let error4 = abs(i(vota2) / ota2 - 1)
+meas tran settle3 when error3=0.05 cross=last
+meas tran settle4 when error4=0.05 cross=last
 
 * a current that settles before the ramp ends counts as zero
 let start_release_us = max(settle1 - release, 0) * 1e6
 let start_ramp_us = max(settle2 - 1u, 0) * 1e6
-let start_us = max(start_release_us, start_ramp_us)
+let ota_release_us = max(settle3 - release, 0) * 1e6
+let ota_ramp_us = max(settle4 - 1u, 0) * 1e6
+let start_us = max(max(start_release_us, start_ramp_us), max(ota_release_us, ota_ramp_us))
 let ibias_ua = ibias1 * 1e6
 let ibias_ramp_ua = ibias2 * 1e6
 let supply_ua = -supply1 * 1e6
-print start_us start_release_us start_ramp_us ibias_ua ibias_ramp_ua supply_ua
+let ota_ua = -ota1 * 1e6
+print start_us start_release_us start_ramp_us ota_release_us ota_ramp_us ibias_ua ibias_ramp_ua supply_ua ota_ua
 .endc
 .end
