@@ -28,7 +28,8 @@ iinjn 0 vgp dc 0 ac 0
 
 * The integrator has no dc feedback here, so an offset from mismatch would rail the outputs.
 * This servo centres them, and its own loop crosses unity below 1 mHz, far under the sweep.
-eservo servo 0 outp outn 1
+eservo servo 0 outp servoref 1
+voffset servoref outn dc 0
 rservo servo servolp 1g
 cservo servolp 0 1m
 .nodeset v(outp)={vcm} v(outn)={vcm} v(servo)=0 v(servolp)=0
@@ -50,12 +51,12 @@ xcomp 0 sa sb latchp latchn vdd 0 strongarm
 * servo unsettled (18 mV of output offset in one slow_cold sample). The nodesets above let Newton
 * reach that sample's operating point.
 optran 1 1 1 0 1u 0
-save v(vgp) v(vgn) v(otainjp) v(otainjn) v(otainp) v(otainn) v(outp) v(outn) i(vinjp) i(vinjn) i(vsupply)
+save v(vdd) v(xota.tail) v(vgp) v(vgn) v(otainjp) v(otainjn) v(otainp) v(otainn) v(outp) v(outn) i(vinjp) i(vinjn) i(vsupply)
 op
 let ota_current_ua = -i(vsupply) * 1e6
-let tail_headroom_v = @n.xota.xm0.nsg13_lv_pmos[vds] - @n.xota.xm0.nsg13_lv_pmos[vdss]
+let tail_vsd_v = v(vdd) - v(xota.tail)
 let output_offset_mv = (v(outp) - v(outn)) * 1e3
-print ota_current_ua tail_headroom_v output_offset_mv
+print ota_current_ua tail_vsd_v output_offset_mv
 
 * voltage injection
 alter vinjp acmag = 0.5
@@ -84,4 +85,23 @@ meas ac crossing_deg find loop_deg at = ugb
 let ugb_mhz = ugb / 1e6
 let pm_deg = 180 + crossing_deg
 print ugb_mhz pm_deg
+
+* loaded gain with each output 0.1 V off its centre, where the cascodes have the least room
+alter iinjp acmag = 0
+alter iinjn acmag = 0
+alter vinjp acmag = 0.5
+alter vinjn acmag = 0.5
+alter voffset dc = 0.2
+op
+ac dec 5 1k 10k
+let open_high = db((v(outp) - v(outn)) / (v(otainp) - v(otainn)))
+let gain_high_db = open_high[0]
+alter voffset dc = -0.2
+op
+ac dec 5 1k 10k
+let open_low = db((v(outp) - v(outn)) / (v(otainp) - v(otainn)))
+let gain_low_db = open_low[0]
+let gain_high_db = ac3.gain_high_db
+let gain_min_db = min(ac1.gain_db, min(gain_high_db, gain_low_db))
+print gain_high_db gain_low_db gain_min_db
 .endc
