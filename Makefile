@@ -143,8 +143,18 @@ build/layout/tap_array.gds: layout/tap_array.tcl cells/tap_array.tcl cells/taps.
 	@grep '^tap_array:' build/layout/magic.log
 	$(KLAYOUT_PYTHON) scripts/extblock.py $@
 
-rules: build/layout/tap_array.gds
+# integrating capacitors
+build/layout/int_cap.gds: layout/int_cap.tcl cells/int_cap.tcl | need-layout
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int_cap.tcl < /dev/null > build/layout/int_cap.log 2>&1
+	@! grep -m1 -B2 '^Error' build/layout/int_cap.log
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout/int_cap.log)"; exit 1; }
+	@grep '^int_cap:' build/layout/int_cap.log
+
+rules: build/layout/tap_array.gds build/layout/int_cap.gds
 	$(KLAYOUT_PYTHON) scripts/rules.py build/layout/tap_array.gds
+	$(KLAYOUT_PYTHON) scripts/rules.py build/layout/int_cap.gds
 
 layout: build/layout/tap_array.gds build/xschem/tap_array.spice rules | need-sim
 	signoff run $(CORES) signoff/tap_array.toml --only drc,lvs,pex
@@ -174,6 +184,12 @@ doc/tap_array_layout.png: build/layout/tap_array.gds scripts/layout_png.py
 	@mkdir -p build/figures
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $< build/figures/tap_array_layout.png
 	pngquant --force --speed 1 32 --output $@ build/figures/tap_array_layout.png
+
+doc/int_cap_layout.png: build/layout/int_cap.gds scripts/layout_png.py
+	@$(NEED) pngquant klayout:klayout.lay
+	@mkdir -p build/figures
+	$(KLAYOUT_PYTHON) scripts/layout_png.py --width 1000 $< build/figures/int_cap_layout.png
+	pngquant --force --speed 1 32 --output $@ build/figures/int_cap_layout.png
 
 # designer runs
 typ-arguments:
