@@ -16,6 +16,7 @@ CORES = $(if $(JOBS),-j $(JOBS))
 SIM = signoff sim $(CORES)
 NEED = scripts/need.sh
 GENERATED_DIR := build/generated
+LAYOUTS := build/layout/tap_array.gds build/layout/int_cap.gds
 
 .PHONY: all help need-build need-sim need-layout netlist taps typ typ-arguments corners mc psrr-zeros crossings levels swing swing-slow_cold swing-fast_hot layout layout-rc taps-rc wakeup-rc rules model datasheet figures check test signoff clean
 .DELETE_ON_ERROR:
@@ -152,12 +153,13 @@ build/layout/int_cap.gds: layout/int_cap.tcl cells/int_cap.tcl | need-layout
 	@test -s $@ || { echo "magic wrote no $@ (see build/layout/int_cap.log)"; exit 1; }
 	@grep '^int_cap:' build/layout/int_cap.log
 
-rules: build/layout/tap_array.gds build/layout/int_cap.gds
-	$(KLAYOUT_PYTHON) scripts/rules.py build/layout/tap_array.gds
-	$(KLAYOUT_PYTHON) scripts/rules.py build/layout/int_cap.gds
+rules: $(LAYOUTS)
+	@for gds in $(LAYOUTS); do $(KLAYOUT_PYTHON) scripts/rules.py $$gds || exit 1; done
 
-layout: build/layout/tap_array.gds build/xschem/tap_array.spice rules | need-sim
-	signoff run $(CORES) signoff/tap_array.toml --only drc,lvs,pex
+DRAWN := $(LAYOUTS:build/layout/%.gds=%)
+
+layout: $(LAYOUTS) $(DRAWN:%=build/xschem/%.spice) rules | need-sim
+	@status=0; for cell in $(DRAWN); do signoff run $(CORES) signoff/$$cell.toml --only drc,lvs,pex || status=1; done; exit $$status
 
 # tap array with wire resistance, outside CI
 # The whole-modulator configuration is copied with only the array's parasitics changed, so that
@@ -176,7 +178,7 @@ taps-rc: build/layout/tap_array.gds build/xschem/tap_array.spice | need-sim
 	$(SIM) --out build/signoff/tap_array_rc signoff/rc/tap_array_rc.toml tap_weights | grep -E '^(tap_weights|row|Not)'
 	$(PYTHON) scripts/tap_coupling.py --max-ff 1 build/signoff/tap_array_rc/netlists/tap_array.spice
 
-wakeup-rc: netlist build/layout/tap_array.gds $(RC_CONFIG) | need-sim
+wakeup-rc: netlist $(LAYOUTS) $(RC_CONFIG) | need-sim
 	$(SIM) --out build/signoff/wakeup_rc $(RC_CONFIG) wakeup --corner typical | grep -E '^(wakeup|row|Not)'
 
 doc/tap_array_layout.png: build/layout/tap_array.gds scripts/layout_png.py
@@ -200,15 +202,15 @@ typ-arguments:
 TYP_OUT := build/signoff/typ
 
 typ: typ-arguments | need-sim need-layout
-	@echo "typ: building the netlists and the tap array layout"
-	@$(MAKE) --no-print-directory -s netlist build/layout/tap_array.gds
+	@echo "typ: building the netlists and the layouts"
+	@$(MAKE) --no-print-directory -s netlist $(LAYOUTS)
 	@if [[ "$(PD)" == 1 ]]; then \
 	    echo "typ: power-down bench at typical, 27 C (about 3 minutes)"; \
 	    $(SIM) --out $(TYP_OUT) $(CONFIG) powerdown --corner typical --at temp=27 > build/typ.log 2>&1 \
 	        || { echo "typ: the run failed (see build/typ.log)"; exit 1; }; \
 	    grep -E '^(powerdown|row)' build/typ.log; \
 	else \
-	    echo "typ: whole modulator at typical, VIN=$(VIN) FS, extracted tap array (about 12 minutes)"; \
+	    echo "typ: whole modulator at typical, VIN=$(VIN) FS, drawn blocks extracted (about 12 minutes)"; \
 	    $(SIM) --out $(TYP_OUT) $(CONFIG) typical --corner typical --at vin_fs=$(VIN) > build/typ.log 2>&1 \
 	        || { echo "typ: the run failed (see build/typ.log)"; exit 1; }; \
 	    post=$$(find $(TYP_OUT) -name post.log | head -1); \
@@ -219,40 +221,40 @@ typ: typ-arguments | need-sim need-layout
 	    grep -qE '^error_pct_fs = ' "$$post" || { echo "typ: $$post gives no recovered error"; exit 1; }; \
 	fi
 
-corners: netlist build/layout/tap_array.gds | need-sim
+corners: netlist $(LAYOUTS) | need-sim
 	$(SIM) $(CONFIG) wakeup model noise ota_loop cm_loop bias_start quantizer powerdown tap_weights
 
-mc: netlist build/layout/tap_array.gds | need-sim
+mc: netlist $(LAYOUTS) | need-sim
 	$(SIM) $(CONFIG) psrr tap_weights ota_loop
 
 # outside CI
-psrr-zeros: netlist build/layout/tap_array.gds | need-sim
+psrr-zeros: netlist $(LAYOUTS) | need-sim
 	$(SIM) --out build/signoff/psrr_zeros $(CONFIG) psrr --corner slow_cold --at dac=0
 
-crossings: netlist build/layout/tap_array.gds | need-sim
+crossings: netlist $(LAYOUTS) | need-sim
 	signoff run $(CORES) $(CROSSINGS)
 
 # conversion at four levels and signs at typical, each in a folder of its own (make -j4 levels)
 LEVELS := -0.75 -0.25 0.25 0.75
 levels: $(LEVELS:%=level%)
 
-level%: netlist build/layout/tap_array.gds | need-sim
+level%: netlist $(LAYOUTS) | need-sim
 	$(SIM) --out build/signoff/level$* $(CONFIG) typical --corner typical --at vin_fs=$* \
 	    | grep -E '^(typical|row|Not)'
 
 # integrator swing at the ends of the input range, on the whole modulator (make -j2 swing)
 swing: swing-slow_cold swing-fast_hot
 
-swing-slow_cold: netlist build/layout/tap_array.gds | need-sim
+swing-slow_cold: netlist $(LAYOUTS) | need-sim
 	$(SIM) --out build/signoff/$@ $(CONFIG) wakeup --corner slow_cold --at vin_fs=0.8 \
 	    | grep -E '^(wakeup|row|Not)'
 
-swing-fast_hot: netlist build/layout/tap_array.gds | need-sim
+swing-fast_hot: netlist $(LAYOUTS) | need-sim
 	$(SIM) --out build/signoff/$@ $(CONFIG) wakeup --corner fast_hot --at vin_fs=-0.8 \
 	    | grep -E '^(wakeup|row|Not)'
 
 # real-number model at every corner, fed by block runs there
-model: netlist build/layout/tap_array.gds | need-sim
+model: netlist $(LAYOUTS) | need-sim
 	$(SIM) $(CONFIG) model | grep -E '^(model|row|Not)'
 
 # datasheet and its plots from the last signoff run of signoff/gotfir.toml
@@ -267,7 +269,7 @@ test: build/sequencer.v
 	tclsh benches/sequencer.tcl | tee build/sequencer_tb.log
 	grep -qx 'failures = 0' build/sequencer_tb.log && grep -qx 'unknown_outputs = 0' build/sequencer_tb.log
 
-signoff: netlist build/layout/tap_array.gds | need-sim
+signoff: netlist $(LAYOUTS) | need-sim
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $(CORES) $$config || status=1; \
 	done; echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -13,6 +13,3 @@ nmos MRP {d outp g rst s vgp b vss} {w=2u l=0.13u} {carries the reset at 0.8 v g
 pmos MQP {d outp g rst_b s vgp b vdd} {w=2u l=0.13u} {completes the transmission gate}
 nmos MRN {d outn g rst s vgn b vss} {w=2u l=0.13u} {carries the reset at 0.8 v gate drive}
 pmos MQN {d outn g rst_b s vgn b vdd} {w=2u l=0.13u} {completes the transmission gate}
-
-wire WP outp 100f {bottom plates of the integrating capacitors}
-wire WN outn 100f {bottom plates of the integrating capacitors}

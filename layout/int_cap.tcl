@@ -5,7 +5,6 @@ set gds_out build/layout/int_cap.gds
 
 # unit and switch sizes from the cell description
 proc pins {args} {}
-proc wire {args} {}
 proc cmim {name nets params reason} {
     dict set ::sizes $name $params
 }
