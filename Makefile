@@ -18,7 +18,7 @@ NEED = scripts/need.sh
 GENERATED_DIR := build/generated
 LAYOUTS := build/layout/tap_array.gds build/layout/int_cap.gds
 
-.PHONY: all help need-build need-sim need-layout netlist taps typ typ-arguments corners mc psrr-zeros crossings levels swing swing-slow_cold swing-fast_hot layout layout-rc taps-rc wakeup-rc rules model datasheet figures check test signoff clean
+.PHONY: all help need-build need-sim need-layout netlist taps typ typ-arguments corners mc psrr-zeros crossings levels swing swing-slow_cold swing-fast_hot layout layout-rc taps-rc ota-rc wakeup-rc rules model datasheet figures check test signoff clean
 .DELETE_ON_ERROR:
 .PRECIOUS: xschem/%.sch
 
@@ -161,18 +161,25 @@ DRAWN := $(LAYOUTS:build/layout/%.gds=%)
 layout: $(LAYOUTS) $(DRAWN:%=build/xschem/%.spice) rules | need-sim
 	@status=0; for cell in $(DRAWN); do signoff run $(CORES) signoff/$$cell.toml --only drc,lvs,pex || status=1; done; exit $$status
 
-# tap array with wire resistance, outside CI
-# The whole-modulator configuration is copied with only the array's parasitics changed, so that
-# the copy follows every other change to signoff/gotfir.toml.
+# tap array and OTA with wire resistance, outside CI
+# The whole-modulator configuration is copied with only their parasitics changed, so that the
+# copy follows every other change to signoff/gotfir.toml. int_cap keeps "c", since its plates
+# and straps are wide.
 RC_CONFIG := build/rc/gotfir_rc.toml
+RC_CELLS := tap_array ota
 
 $(RC_CONFIG): signoff/gotfir.toml
 	@mkdir -p build/rc
-	sed 's/^parasitics = "c"$$/parasitics = "rc"/' $< > $@
-	@[[ $$(grep -c '^parasitics = "rc"$$' $@) == 1 ]] || { echo "$<: one drawn cell at parasitics = \"c\" expected"; rm -f $@; exit 1; }
+	awk -v cells=" $(RC_CELLS) " '/^name = / { name = $$3; gsub(/"/, "", name) } \
+	    /^parasitics = "c"$$/ && index(cells, " " name " ") { $$0 = "parasitics = \"rc\"" } { print }' $< > $@
+	@[[ $$(grep -c '^parasitics = "rc"$$' $@) == $(words $(RC_CELLS)) ]] || { echo "$<: $(RC_CELLS) each drawn at parasitics = \"c\" expected"; rm -f $@; exit 1; }
 
-# weights and coupling with wire resistance, then the wake-up run at typical on the same array
-layout-rc: taps-rc wakeup-rc
+# weights and coupling with wire resistance, the OTA's loop at every corner, then the wake-up run
+# at typical, all with wire resistance
+layout-rc: taps-rc ota-rc wakeup-rc
+
+ota-rc: netlist $(LAYOUTS) $(RC_CONFIG) | need-sim
+	$(SIM) --out build/signoff/ota_rc $(RC_CONFIG) ota_loop --samples 0 | grep -E '^(ota_loop|row|Not)'
 
 taps-rc: build/layout/tap_array.gds build/xschem/tap_array.spice | need-sim
 	$(SIM) --out build/signoff/tap_array_rc signoff/rc/tap_array_rc.toml tap_weights | grep -E '^(tap_weights|row|Not)'
