@@ -143,8 +143,20 @@ build/layout/tap_array.gds: layout/tap_array.tcl cells/tap_array.tcl cells/taps.
 	@grep '^tap_array:' build/layout/magic.log
 	$(KLAYOUT_PYTHON) scripts/extblock.py $@
 
-rules: build/layout/tap_array.gds
+# OTA layout
+# rhigh is the only 0.5 um wide resistor body in the OTA, which tells it from rppd in the GDS.
+build/layout/ota.gds: layout/ota.tcl scripts/extblock.py | need-layout
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > build/layout/ota_magic.log 2>&1
+	@! grep -m1 -B2 '^Error' build/layout/ota_magic.log
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout/ota_magic.log)"; exit 1; }
+	@grep '^ota:' build/layout/ota_magic.log
+	$(KLAYOUT_PYTHON) scripts/extblock.py --rhigh-width 0.5 $@
+
+rules: build/layout/tap_array.gds build/layout/ota.gds
 	$(KLAYOUT_PYTHON) scripts/rules.py build/layout/tap_array.gds
+	$(KLAYOUT_PYTHON) scripts/rules.py build/layout/ota.gds
 
 layout: build/layout/tap_array.gds build/xschem/tap_array.spice rules | need-sim
 	signoff run $(CORES) signoff/tap_array.toml --only drc,lvs,pex
@@ -174,6 +186,12 @@ doc/tap_array_layout.png: build/layout/tap_array.gds scripts/layout_png.py
 	@mkdir -p build/figures
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $< build/figures/tap_array_layout.png
 	pngquant --force --speed 1 32 --output $@ build/figures/tap_array_layout.png
+
+doc/ota_layout.png: build/layout/ota.gds scripts/layout_png.py
+	@$(NEED) pngquant klayout:klayout.lay
+	@mkdir -p build/figures
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< build/figures/ota_layout.png
+	pngquant --force --speed 1 32 --output $@ build/figures/ota_layout.png
 
 # designer runs
 typ-arguments:

@@ -13,7 +13,9 @@ proc kit_cell {name device parameters} {
     sg13g2::${device}_draw [dict merge [sg13g2::${device}_defaults] $parameters {doports 0}]
 }
 
-kit_cell ota_miller_cap cap_cmim {w 27.6 l 27.6}
+set miller_width 27.6
+set miller_length 27.6
+kit_cell ota_miller_cap cap_cmim [list w $miller_width l $miller_length]
 kit_cell ota_sense_cap cap_cmim {w 14 l 14}
 kit_cell ota_zero_res rppd {w 2 l 12 guard 0 bar 0}
 # RSP and RSN are four straight rhigh segments in series each
@@ -95,7 +97,8 @@ proc reach {net y} {
 }
 
 # Metal2 track at y from x1 to x2 and on to the spine, with a via onto it
-set track_width 0.5
+set track_width 0.4
+set track_pitch 0.8
 proc track {net y x1 x2} {
     set xs [spine_x $net]
     set left [expr {min($x1, $x2, $xs) - 0.3}]
@@ -118,7 +121,7 @@ proc feed {net x y} {
 # column and so on. Gates are contacted below the strip, columns run up to their tracks, and each
 # row is one type on one bulk net, centred on the axis, with a tie strip along its bottom.
 set contact_to_gate 0.11
-set row_gap 2.0
+set row_gap 1.5
 set island_gap 1.0
 
 proc pitch {length} {
@@ -166,17 +169,17 @@ proc row {name type bulk y islands} {
     set tie_y [expr {$y + 0.5}]
     set k 0
     foreach net $gate_nets {
-        dict set gate_y $net [expr {$tie_y + 1.3 + $k}]
+        dict set gate_y $net [expr {$tie_y + 1.3 + $k * $::track_pitch}]
         incr k
     }
-    set bottom [expr {$tie_y + 1.3 + $k + 0.4}]
+    set bottom [expr {$tie_y + 1.3 + ($k - 1) * $::track_pitch + 1.0}]
     set top [expr {$bottom + $height}]
     set k 0
     foreach net $column_nets {
-        dict set column_y $net [expr {$top + 1.0 + $k}]
+        dict set column_y $net [expr {$top + 1.0 + $k * $::track_pitch}]
         incr k
     }
-    set row_top [expr {$top + 1.0 + $k - 0.5}]
+    set row_top [expr {$top + 1.0 + ($k - 1) * $::track_pitch + 0.3}]
 
     # fingers
     set x0 $left
@@ -304,15 +307,18 @@ foreach entry $row_list {
 # passive devices, the p side left of the axis and the n side its mirror
 # From the axis outwards: Miller capacitor with the sense capacitor above it, the sense resistor
 # segments, then the zero resistor.
-set miller_half 14.4
+set miller_half_x [expr {$miller_width / 2 + 0.6}]
+set miller_half [expr {$miller_length / 2 + 0.6}]
 set sense_half 7.6
 set segment_half 24.18
 set zero_half 6.43
 set segment_pitch 2.0
 set inner [expr {$centre_band + 1.0}]
-set miller_x [expr {$inner + $miller_half}]
+set miller_x [expr {$inner + $miller_half_x}]
 set sense_x [expr {$inner + $sense_half}]
-set first_segment [expr {$inner + 2 * $miller_half + 3.0}]
+set first_segment [expr {$inner + 2 * $miller_half_x + 3.0}]
+# plate tabs sit this far either side of the capacitor's centre
+set miller_tab [expr {max(0.0, $miller_half_x - 2.6)}]
 set zero_x [expr {$first_segment + ($sense_segments - 1) * $segment_pitch + 3.0}]
 set outer [expr {max($zero_x + 3.0, $rows_half + 2.0)}]
 
@@ -347,11 +353,11 @@ foreach {side sign} {p -1 n 1} {
     # Miller capacitor: plate tabs below it, the bottom plate outer and the top plate inner
     set x [expr {$sign * $miller_x}]
     place ota_miller_cap $x $miller_y
-    set outer_tab [expr {$sign * ($miller_x + $miller_half - 2.0)}]
+    set outer_tab [expr {$sign * ($miller_x + $miller_tab)}]
     rect metal5 [expr {$outer_tab - 0.6}] $output_level [expr {$outer_tab + 0.6}] [expr {$miller_y - $miller_half + 0.5}]
     via via4 $outer_tab $output_level
     feed out$side $outer_tab $output_level
-    set inner_tab [expr {$sign * ($miller_x - $miller_half + 2.0)}]
+    set inner_tab [expr {$sign * ($miller_x - $miller_tab)}]
     set top_tab $top_plate_level
     rect metal6 [expr {$inner_tab - 0.95}] $top_tab [expr {$inner_tab + 0.95}] [expr {$miller_y - $miller_half + 1.5}]
     via via5 $inner_tab $top_tab
