@@ -74,8 +74,8 @@ proc stack {from to x y} {
 
 # net groups and spine positions
 # Every net has one vertical Metal3 spine. Rows reach it on Metal2 tracks and the passive devices
-# on Metal4. Nets of the p side run left of the rows, those of the n side mirror them on the right
-# and shared nets run in a band about the axis.
+# on Metal4. Shared nets run in a band about the axis, the nets of the p side just left of it and
+# those of the n side mirror them on the right, which keeps the tracks short.
 set p_nets {inp stage1p cascp outp millerp}
 set n_nets {inn stage1n cascn outn millern}
 set shared_nets {vss tail ibias nbias vcasc cx cmfb cmref cmtail sense vcm guard guardfoot en en_b vdd}
@@ -305,31 +305,27 @@ foreach entry $row_list {
 }
 
 # passive devices, the p side left of the axis and the n side its mirror
-# From the axis outwards: Miller capacitor with the sense capacitor above it, the sense resistor
-# segments, then the zero resistor.
+# From the axis outwards: the zero resistor, the Miller capacitor with the sense capacitor above
+# it, then the sense resistor segments.
 set miller_half_x [expr {$miller_width / 2 + 0.6}]
 set miller_half [expr {$miller_length / 2 + 0.6}]
 set sense_half 7.6
 set segment_half 24.18
 set zero_half 6.43
 set segment_pitch 2.0
-set inner [expr {$centre_band + 1.0}]
-set miller_x [expr {$inner + $miller_half_x}]
-set sense_x [expr {$inner + $sense_half}]
-set first_segment [expr {$inner + 2 * $miller_half_x + 3.0}]
+set inner [expr {$centre_band + [llength $p_nets] * $spine_pitch + 1.0}]
+set zero_x [expr {$inner + 1.2}]
+set miller_x [expr {$zero_x + 3.5 + $miller_half_x}]
+set sense_x $miller_x
+set first_segment [expr {$miller_x + $miller_half_x + 3.0}]
 # plate tabs sit this far either side of the capacitor's centre
 set miller_tab [expr {max(0.0, $miller_half_x - 2.6)}]
-set zero_x [expr {$first_segment + ($sense_segments - 1) * $segment_pitch + 3.0}]
-set outer [expr {max($zero_x + 3.0, $rows_half + 2.0)}]
+set outer [expr {max($first_segment + ($sense_segments - 1) * $segment_pitch + 2.0, $rows_half + 1.0)}]
 
 set k 0
 foreach net $p_nets {
-    dict set spine $net [expr {-($outer + $k * $spine_pitch)}]
-    incr k
-}
-set k 0
-foreach net $n_nets {
-    dict set spine $net [expr {$outer + $k * $spine_pitch}]
+    dict set spine $net [expr {-($centre_band + $k * $spine_pitch)}]
+    dict set spine [lindex $n_nets $k] [expr {$centre_band + $k * $spine_pitch}]
     incr k
 }
 
@@ -379,7 +375,7 @@ foreach {side sign} {p -1 n 1} {
     feed sense $inner_tab $tab_y
 
     # sense resistor: segments joined alternately over the top and under the bottom, the output
-    # at the outer end
+    # at the inner end
     set ends {}
     for {set i 0} {$i < $sense_segments} {incr i} {
         set x [expr {$sign * ($first_segment + $i * $segment_pitch)}]
