@@ -16,7 +16,7 @@ CORES = $(if $(JOBS),-j $(JOBS))
 SIM = signoff sim $(CORES)
 NEED = scripts/need.sh
 GENERATED_DIR := build/generated
-LAYOUTS := build/layout/tap_array.gds build/layout/int_cap.gds
+LAYOUTS := build/layout/tap_array.gds build/layout/int_cap.gds build/layout/ota.gds
 
 .PHONY: all help need-build need-sim need-layout netlist taps typ typ-arguments corners mc psrr-zeros crossings levels swing swing-slow_cold swing-fast_hot layout layout-rc taps-rc ota-rc wakeup-rc rules model datasheet figures check test signoff clean
 .DELETE_ON_ERROR:
@@ -153,6 +153,17 @@ build/layout/int_cap.gds: layout/int_cap.tcl cells/int_cap.tcl | need-layout
 	@test -s $@ || { echo "magic wrote no $@ (see build/layout/int_cap.log)"; exit 1; }
 	@grep '^int_cap:' build/layout/int_cap.log
 
+# OTA layout
+# rhigh is the only 0.5 um wide resistor body in the OTA, which tells it from rppd in the GDS.
+build/layout/ota.gds: layout/ota.tcl scripts/extblock.py | need-layout
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > build/layout/ota_magic.log 2>&1
+	@! grep -m1 -B2 '^Error' build/layout/ota_magic.log
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout/ota_magic.log)"; exit 1; }
+	@grep '^ota:' build/layout/ota_magic.log
+	$(KLAYOUT_PYTHON) scripts/extblock.py --rhigh-width 0.5 $@
+
 rules: $(LAYOUTS)
 	@for gds in $(LAYOUTS); do $(KLAYOUT_PYTHON) scripts/rules.py $$gds || exit 1; done
 
@@ -199,6 +210,12 @@ doc/int_cap_layout.png: build/layout/int_cap.gds scripts/layout_png.py
 	@mkdir -p build/figures
 	$(KLAYOUT_PYTHON) scripts/layout_png.py --width 1000 $< build/figures/int_cap_layout.png
 	pngquant --force --speed 1 32 --output $@ build/figures/int_cap_layout.png
+
+doc/ota_layout.png: build/layout/ota.gds scripts/layout_png.py
+	@$(NEED) pngquant klayout:klayout.lay
+	@mkdir -p build/figures
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< build/figures/ota_layout.png
+	pngquant --force --speed 1 32 --output $@ build/figures/ota_layout.png
 
 # designer runs
 typ-arguments:
