@@ -7,13 +7,13 @@ vsupply vddota 0 {vdd}
 vcmsrc cm 0 {vcm}
 iibias ibias 0 dc 5u
 
-* input resistors from vcm, about 25 kOhm
+* input resistor and the taps, about 25 kOhm each, both to vcm
+* The taps' capacitance is spread along the rppd bodies, whose model carries it. A lumped 1.9 pF
+* at each virtual ground instead costs about 11 degrees at fast_hot that the real array does not.
 xrinp cm vgp 0 rppd w=2u l=192.61u m=1 b=0
 xrinn cm vgn 0 rppd w=2u l=192.61u m=1 b=0
-
-* virtual-ground load of the tap array, about 1.9 pF a side
-xcvgp vgp 0 cap_cmim w=35.35u l=35.35u m=1
-xcvgn vgn 0 cap_cmim w=35.35u l=35.35u m=1
+xtapp cm vgp 0 rppd w=2u l=192.61u m=1 b=0
+xtapn cm vgn 0 rppd w=2u l=192.61u m=1 b=0
 
 * integrating capacitors, 20 pF a side as in int_cap
 xcintp vgp outp cap_cmim w=36.45u l=36.45u m=10

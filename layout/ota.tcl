@@ -274,7 +274,7 @@ set row_list [list \
         [list 0.5 0.5 {stage1p en_b vss en_b stage1n}] \
         [list 0.5 0.5 {sense en_b vss}] \
         [list 6.75 0.5 {vcasc vcasc cx}] \
-        [list 0.6 0.3 {cx vcasc vss}] \
+        [list 1.2 1.2 {cx vcasc vss}] \
         [list 4 4 {guard cmref guardfoot}] \
         [list 1 0.13 {guardfoot en vss}]]] \
     [list loads n vss [list \
@@ -295,9 +295,9 @@ set row_list [list \
         [list 8 1 [fingers 16 vdd ibias outn]]]] \
     [list pair p tail [list [list 10 1 $pair]]] \
     [list cmpair p cmtail [list \
-        [list 5 0.5 {cmtail sense cmfb}] \
-        [list 5 0.5 {cmtail vcm cmref vcm cmtail}] \
-        [list 5 0.5 {cmfb sense cmtail}]]]]
+        [list 4 1 {cmtail sense cmfb}] \
+        [list 4 1 {cmtail vcm cmref vcm cmtail}] \
+        [list 4 1 {cmfb sense cmtail}]]]]
 
 set rows_half 0
 foreach entry $row_list {
