@@ -100,7 +100,7 @@ doc/ota_schematic.png: xschem/ota.sch | need-build
 	@$(NEED) rsvg-convert pngquant || { echo "make figures: install Debian's librsvg2-bin and pngquant (.ci/run installs both)"; exit 1; }
 	@mkdir -p $(HOME)/.xschem build/figures
 	xschem -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' \
-	    --command 'xschem zoom_full; xschem print svg $(CURDIR)/build/figures/ota.svg 4600 1100; exit' \
+	    --command 'xschem zoom_full; xschem print svg $(CURDIR)/build/figures/ota.svg 3000 1500; exit' \
 	    $(CURDIR)/$< > build/figures/ota.log 2>&1
 	rsvg-convert build/figures/ota.svg -o build/figures/ota.png
 	pngquant --force --speed 1 16 --output $@ build/figures/ota.png
