@@ -29,8 +29,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -1280 1420 0 0 {name=M10 model=sg13_lv_nmos spice
 T {replica of m11 at
 its current density} -1310 1440 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1280 1540 0 0 {name=M10B model=sg13_lv_nmos spiceprefix=X w=1.2u l=1.2u ng=1 m=1}
-T {replica of m5 in
-triode, sets the
+T {in triode from
+vcasc, sets the
 cascode margin,
 long for matching} -1250 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1120 1360 0 0 {name=MD6 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.5u ng=1 m=1}
@@ -94,16 +94,16 @@ latch} -445 250 0 0 0.2 0.2 {}
 T {pulls the first
 stage up in a
 latch} 445 250 0 1 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -780 350 2 1 {name=RZP model=rppd spiceprefix=X w=2u l=12u m=1 b=0 body=vss text_size_3=0}
-C {sg13g2_pr/rppd.sym} 780 350 2 0 {name=RZN model=rppd spiceprefix=X w=2u l=12u m=1 b=0 body=vss text_size_3=0}
+C {sg13g2_pr/rppd.sym} -780 350 2 1 {name=RZP model=rppd spiceprefix=X w=2u l=14u m=1 b=0 body=vss text_size_3=0}
+C {sg13g2_pr/rppd.sym} 780 350 2 0 {name=RZN model=rppd spiceprefix=X w=2u l=14u m=1 b=0 body=vss text_size_3=0}
 T {nulling
 resistor, zero
-near the
-output pole} -665 320 0 0 0.2 0.2 {}
+past the output
+pole for margin} -665 320 0 0 0.2 0.2 {}
 T {nulling
 resistor, zero
-near the
-output pole} 665 320 0 1 0.2 0.2 {}
+past the output
+pole for margin} 665 320 0 1 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -780 230 2 1 {name=CCP model=cap_cmim spiceprefix=X w=27.6u l=27.6u m=1 text_size_5=0}
 C {sg13g2_pr/cap_cmim.sym} 780 230 2 0 {name=CCN model=cap_cmim spiceprefix=X w=27.6u l=27.6u m=1 text_size_5=0}
 T {sets the
