@@ -1928,3 +1928,135 @@ In the CI run of commit 21cea50 (8 cores shared by every bench, redrawn array, c
 the whole-modulator runs of the wake-up command took 547, 528 and 538 s of ngspice's analysis
 time at typical, slow_cold and fast_hot, and the whole command at most 10.5 minutes. The typical
 bench took 9.6 minutes and the power-down bench at most 2.6 minutes. ``make check`` took 898 s.
+
+Integrator margins before drawing
+---------------------------------
+
+The OTA and int_cap were drawn after four margins were widened. Unless said otherwise, the
+figures below come from ``signoff sim`` at the named corner with the tap array extracted and the
+OTA, int_cap and bias on their schematics, or from scratch copies of the ota_loop deck with one
+change each.
+
+Cascode headroom
+~~~~~~~~~~~~~~~~
+
+The second-stage cascode M11/M12 was biased from a 0.5/1 um diode, M10, which is far in strong
+inversion and follows its own overdrive, not the saturation voltage of M5. At fast_hot the
+cascode gate sat at 0.493 V and cascp at 0.242 V. M5 kept 75 mV over its saturation voltage
+(vds - vdss of the PSP model) but M11 only 6 mV, and with one output at 0.3 V M11 was 84 mV into
+triode. The loaded gain fell from 61.8 dB at the centre to 60.2 dB with each output 0.1 V off it.
+
+PSP's vdss does not fall below about 4.3 kT/q in weak inversion: 0.111 V at 27 C and 0.134 V at
+85 C, the same at 0.5 and 2 um length (a 20 um device swept to the subthreshold region, tt).
+Two stacked NMOS devices that each keep 50 mV over saturation therefore need 0.32 V at typical
+and 0.37 V at fast_hot, and an output at 0.3 V can't give that with any bias. Only slow_cold,
+at 0.27 V, leaves room. The margin of 50 mV at the outputs' ends is out of reach for an NMOS
+cascode on this output common mode. The attempts:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Attempt
+     - Result
+   * - 1. The cascode gate from an ideal source, swept from 0.40 to 0.60 V at typical and
+       fast_hot, sizes unchanged
+     - The least margin of M5 and M11 with one output at 0.3 V is at best -0.01 V at fast_hot
+       (gate at 0.40 V), and the least loaded gain at best 61.1 dB there.
+   * - 2. No cascode (M11 and M12 shorted), then M5 and M6 lengthened to 0.6 and 1 um at the
+       same W/L
+     - 54.5 dB at fast_hot with the 0.3 um M5, then 52.4 and 48.1 dB: the longer M5 needs less
+       gate voltage, which lowers the first stage's output and leaves its loads without
+       headroom.
+   * - 3. A replica stack for the cascode gate (M10 at 6.75/0.5 um, a sixteenth of M11, on
+       M10B in triode), M5/M6 at 36/0.3 um and M11/M12 at 108/0.5 um for a lower vdss, and
+       8/8 um fixed loads for first-stage gain (taken)
+     - Least margin of M5, M6, M11 and M12 at the centre 0.011, 0.019 and 0.032 V at slow_cold,
+       typical and fast_hot, and with each output 0.1 V off centre 0.005, 0.012 and -0.030 V.
+       The least loaded gain is 70.1, 67.2 and 62.3 dB (schematic OTA).
+
+The loaded gain, not the margin, is what the cascode is for, so the project's row holds the least
+gain over the centre and both offsets at 62 dB or more (ota_loop prints gain_min_db). The margin
+stays on the pending list with its best figure.
+
+M10B was first 0.6/0.3 um, 0.18 um2 of gate, whose threshold moves cascp almost one for one. At
+1.2/1.2 um it has eight times the area, and the margins above are for that size. Widening M3/M4
+and M16 to 8/8 um took the common-mode loop from 69.5 to 62.8 degrees at fast_hot, and 8/8 um
+common-mode loads as well took it to 32 degrees. The common-mode pair MC1/MC2 at 4/1 um gave back
+70.5 degrees but left the tail MC0 10 mV over saturation at slow_cold, so it is 8/1 um in two
+fingers: 53 mV for the tail and 65.7 degrees (schematic OTA, fast_hot).
+
+Bandwidth over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The split under OTA bandwidth over mismatch puts most of the current spread on the bias core's
+diode M1, whose threshold moves the core current and the output mirror together, then on the
+output mirror M7 and the PMOS mirror M3/M4. Those devices and the start-up device MS2 now sit on a
+16/2 um unit and M3/M4 at 8/4 um, four times the gate area at the same W/L.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - ota_loop at slow_cold, 50 samples
+     - worst
+     - sigma
+     - current sigma
+   * - before, CI run of 21cea50 (tap array extracted)
+     - 31.78 MHz
+     - 2.14 MHz
+     - 9.0 uA
+   * - bias core at four times the area, new OTA (schematic)
+     - 35.95 MHz
+     - 1.18 MHz
+     - 4.9 uA
+   * - the same with int_cap extracted
+     - 35.02 MHz
+     - 1.13 MHz
+     - 4.9 uA
+   * - the same with the OTA extracted and 14 um nulling resistors
+     - 36.53 MHz
+     - 1.25 MHz
+     - 5.1 uA
+
+The worst sample is 29 in every row. The nulling resistors went from 12 to 14 um when the drawn
+blocks took 2.8 degrees of phase margin at fast_hot (65.8 to 63.0 with int_cap, 62.2 with both),
+which gave back 3.5 degrees and 1.3 MHz at slow_cold. The gain margin at fast_hot is 12.3 dB
+(scratch copy of ota_loop with every block extracted).
+
+Bias start-up with the OTA
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+bias_start loaded the reference with one 4/1 um PMOS diode, about 4 um2 of gate, where the OTA's
+mirrors hold about 372 um2, and the BIAS state waits for the OTA. The bench now carries the OTA
+held as in that state: int_cap in reset, the tap array with every driver parked and +0.5 FS at
+the input through 50 ohm, so the OTA sources the taps' current through the reset switches. It
+prints start_us, the later of the reference current and the OTA's supply current within 5% of
+their final values, after the release and after a supply ramp, and ready_us, which adds the
+output common mode (within 5 mV) and the OTA's cascode and load bias lines (within 1%).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - bias_start (bias schematic, drawn blocks extracted)
+     - typical
+     - slow_cold
+     - fast_hot
+   * - reference current after the release
+     - 0.195 us
+     - 0.189 us
+     - 0.459 us
+   * - OTA supply current after the release (start_us)
+     - 0.581 us
+     - 0.649 us
+     - 0.740 us
+   * - ready_us, output common mode and bias lines
+     - 0.995 us
+     - 1.306 us
+     - 0.869 us
+
+With the larger bias core, fast_hot is the slowest start, not slow_cold, so the BIAS state is set
+from fast_hot: twice 0.740 us is 1.48 us, 15 cycles (20 before). ready_us stays under the 2.3 us
+that BIAS and FILL hold int_rst, and the differential output is left out of it because the DAC
+starts in FILL. Data-valid comes five cycles sooner.

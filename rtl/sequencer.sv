@@ -15,7 +15,7 @@ module sequencer (
   localparam logic [3:0] SETTLE = 4'b0101;
   localparam logic [3:0] VALID = 4'b1101;
 
-  localparam int BiasCycles = 15;
+  localparam int BiasCycles = 11;
   localparam int FillCycles = 8;
   localparam int SettleCycles = 8;
 

@@ -9,9 +9,11 @@ C {ipin.sym} -560 -540 0 0 {name=p2 lab=en_b}
 C {opin.sym} 960 -400 0 0 {name=p3 lab=ibias}
 C {iopin.sym} -560 -640 0 1 {name=p4 lab=vdd}
 C {iopin.sym} -560 300 0 1 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -420 -300 0 0 {name=MS1 model=sg13_lv_pmos spiceprefix=X w=0.15u l=20u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} -420 -300 0 0 {name=MS1 model=sg13_lv_pmos spiceprefix=X w=0.15u l=5u ng=1 m=1}
 T {weak pull-up, a
-fraction of a microamp} -395 -256 0 0 0.2 0.2 {}
+fraction of a microamp,
+keeps the kick on the
+large core gates} -395 -256 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -420 -100 0 0 {name=MS2 model=sg13_lv_nmos spiceprefix=X w=16u l=2u ng=2 m=2}
 T {half of m1, overpowers
 ms1 at every corner} -395 -56 0 0 0.2 0.2 {}

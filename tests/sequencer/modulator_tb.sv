@@ -131,7 +131,7 @@ module modulator_tb;
     $display("%s: BIAS at %0d, FILL at %0d, SETTLE at %0d, VALID at %0d cycles after release; density %.4f, peak integrator %.3f FS",
              name, bias_cycle, fill_cycle, settle_cycle, valid_cycle, density, swing);
     if (bias_cycle != bias_after) fail($sformatf("%s: BIAS not %0d cycles after release", name, bias_after));
-    if (fill_cycle - bias_cycle != 15) fail({name, ": BIAS did not last 15 cycles"});
+    if (fill_cycle - bias_cycle != 11) fail({name, ": BIAS did not last 11 cycles"});
     if (settle_cycle - fill_cycle != 8) fail({name, ": FILL did not last 8 cycles"});
     if (valid_cycle - settle_cycle != 8) fail({name, ": SETTLE did not last 8 cycles"});
     if (valid_cycles != Window) fail($sformatf("%s: %0d valid cycles, not %0d", name, valid_cycles, Window));

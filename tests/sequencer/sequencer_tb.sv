@@ -71,7 +71,7 @@ module sequencer_tb;
     $display("%s: BIAS at %0d, FILL at %0d, SETTLE at %0d, VALID at %0d cycles after release", name,
              bias_cycle, fill_cycle, settle_cycle, valid_cycle);
     if (bias_cycle < 2 || bias_cycle > 3) fail({name, ": BIAS not 2 or 3 cycles after release"});
-    if (fill_cycle - bias_cycle != 15) fail({name, ": BIAS did not last 15 cycles"});
+    if (fill_cycle - bias_cycle != 11) fail({name, ": BIAS did not last 11 cycles"});
     if (settle_cycle - fill_cycle != 8) fail({name, ": FILL did not last 8 cycles"});
     if (valid_cycle - settle_cycle != 8) fail({name, ": SETTLE did not last 8 cycles"});
   endtask
@@ -139,8 +139,8 @@ module sequencer_tb;
     // power-down in the middle of the sequence
     @(posedge clk_pin);
     #(Period / 4) pd = 1'b0;
-    repeat (21) @(posedge clk_pin);
-    if (word !== Fill) fail("not in FILL 21 cycles after release");
+    repeat (17) @(posedge clk_pin);
+    if (word !== Fill) fail("not in FILL 17 cycles after release");
     power_down(Period / 2, "from FILL");
 
 `ifndef GATES
