@@ -29,16 +29,17 @@ help:
 	@echo '  make typ VIN=0.25 PD=0   whole modulator at typical, prints the recovered input      12 min'
 	@echo '  make typ PD=1            power-down bench at typical, 27 C                           3 min'
 	@echo '  make netlist             every netlist under build/, the sequencer through the flow  1 min'
-	@echo '  make layout              tap array GDS, own rule script, DRC, LVS, extraction        2 min'
-	@echo '  make layout-rc           taps-rc, then wakeup-rc                                     13 min'
+	@echo '  make layout              tap array, int_cap and OTA GDS, rule script, DRC, LVS, pex  1 min'
+	@echo '  make layout-rc           taps-rc, ota-rc, then wakeup-rc                             14 min'
 	@echo '  make taps-rc             tap array with wire resistance: weights and coupling        1 min'
-	@echo '  make wakeup-rc           wake-up run at typical on the array with wire resistance    12 min'
+	@echo '  make ota-rc              OTA loop at every corner, tap array and OTA with wire R     1 min'
+	@echo '  make wakeup-rc           wake-up run at typical, tap array and OTA with wire R       12 min'
 	@echo '  make model               real-number model bench at every corner                     3 min a corner'
 	@echo '  make corners             every bench at every corner                                 60 min on 8 cores'
 	@echo '  make mc                  50-sample mismatch sets of psrr, tap_weights and ota_loop   10 min on 8 cores'
 	@echo '  make check               unit tests, then signoff run on every configuration         15 min on 8 cores'
 	@echo '  make datasheet           doc/datasheet.md and its plots from the last signoff run    8 min'
-	@echo '  make figures             the OTA schematic figure in doc/                            10 s'
+	@echo '  make figures             OTA schematic and the three layout pictures in doc/        1 min'
 	@echo '  make psrr-zeros          psrr with the DAC held at all zeros, 50 samples, slow_cold  5 min'
 	@echo '  make crossings           shortest bench of each block at the crossings               30 min on 8 cores'
 	@echo '  make -j4 levels          whole modulator at typical at four levels                   15 min a level'
@@ -106,7 +107,7 @@ doc/ota_schematic.png: xschem/ota.sch | need-build
 	rsvg-convert build/figures/ota.svg -o build/figures/ota.png
 	pngquant --force --speed 1 16 --output $@ build/figures/ota.png
 
-figures: doc/ota_schematic.png
+figures: doc/ota_schematic.png doc/tap_array_layout.png doc/int_cap_layout.png doc/ota_layout.png
 
 # wake-up sequencer on the kit's cells
 build/sequencer.v: rtl/sequencer.sv scripts/synth.tcl | need-build
@@ -214,7 +215,7 @@ doc/int_cap_layout.png: build/layout/int_cap.gds scripts/layout_png.py
 doc/ota_layout.png: build/layout/ota.gds scripts/layout_png.py
 	@$(NEED) pngquant klayout:klayout.lay
 	@mkdir -p build/figures
-	$(KLAYOUT_PYTHON) scripts/layout_png.py $< build/figures/ota_layout.png
+	$(KLAYOUT_PYTHON) scripts/layout_png.py --width 800 $< build/figures/ota_layout.png
 	pngquant --force --speed 1 32 --output $@ build/figures/ota_layout.png
 
 # designer runs

@@ -432,6 +432,24 @@ dict for {net ys} $reaches {
     }
 }
 
+# guard ring of substrate ties around the whole block, on vss
+select top cell
+lassign [box values] left bottom right top
+set ring 1.5
+set x1 [expr {$left - $ring}]
+set y1 [expr {$bottom - $ring}]
+set x2 [expr {$right + $ring}]
+set y2 [expr {$top + $ring}]
+foreach {layer grow} {psd 0.3 psc 0.08 metal1 0.2} {
+    rect $layer [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y1 + $grow}]
+    rect $layer [expr {$x1 - $grow}] [expr {$y2 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    rect $layer [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x1 + $grow}] [expr {$y2 + $grow}]
+    rect $layer [expr {$x2 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+}
+set x [spine_x vss]
+rect metal3 [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] [expr {[tcl::mathfunc::min {*}[dict get $reaches vss]] - 0.5}]
+stack metal1 metal3 $x $y1
+
 select top cell
 puts "ota: bounding box [box values]"
 file mkdir [file dirname $gds_out]
