@@ -2035,28 +2035,42 @@ prints start_us, the later of the reference current and the OTA's supply current
 their final values, after the release and after a supply ramp, and ready_us, which adds the
 output common mode (within 5 mV) and the OTA's cascode and load bias lines (within 1%).
 
+With the core at four times the gate area, the reference took 0.459 us at fast_hot and 0.906 us
+at fast_hot_low (ff, 1.08 V, 85 C) after the release, against 0.19 us at the other corners, and
+the OTA's supply 0.740 and 1.173 us. The start-up device MS3 stopped injecting too early: the
+pull-up MS1 (0.15/20 um) is so weak that MS2 pulls su low as soon as ng begins to rise, and the
+larger core then climbs on its own slow loop. A 2 um MS3 brought fast_hot_low to 1.01 us. Half
+of MS2 kept the start-up path on at the operating point (ibias 6.6 uA against 5.0 uA at typical).
+MS1 at 5 um, four times its current and still far below MS2's, keeps the kick on until ng is
+near its final value, and ibias is unchanged at every corner (4.98, 3.43 and 6.52 uA).
+
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 40 15 15 15 15
 
    * - bias_start (bias schematic, drawn blocks extracted)
      - typical
      - slow_cold
      - fast_hot
+     - fast_hot_low
    * - reference current after the release
-     - 0.195 us
-     - 0.189 us
-     - 0.459 us
+     - 0.161 us
+     - 0.176 us
+     - 0.058 us
+     - 0.209 us
    * - OTA supply current after the release (start_us)
-     - 0.581 us
-     - 0.649 us
-     - 0.740 us
+     - 0.461 us
+     - 0.514 us
+     - 0.477 us
+     - 0.542 us
    * - ready_us, output common mode and bias lines
-     - 0.995 us
-     - 1.306 us
-     - 0.869 us
+     - 0.919 us
+     - 1.253 us
+     - 0.663 us
+     - 0.682 us
 
-With the larger bias core, fast_hot is the slowest start, not slow_cold, so the BIAS state is set
-from fast_hot: twice 0.740 us is 1.48 us, 15 cycles (20 before). ready_us stays under the 2.3 us
-that BIAS and FILL hold int_rst, and the differential output is left out of it because the DAC
-starts in FILL. Data-valid comes five cycles sooner.
+The BIAS state is set at twice the slowest start figure of the three corners, slow_cold:
+1.03 us, 11 cycles (20 before), which is also 2.03 times the crossing. ready_us stays under the
+1.9 us for which BIAS and FILL hold int_rst. Its differential output is left out because the DAC
+starts in FILL. Data-valid comes nine cycles, 0.9 us, sooner. A first cut with 15 cycles was set
+from fast_hot before MS1 changed.
