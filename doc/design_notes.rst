@@ -2074,3 +2074,119 @@ The BIAS state is set at twice the slowest start figure of the three corners, sl
 1.9 us for which BIAS and FILL hold int_rst. Its differential output is left out because the DAC
 starts in FILL. Data-valid comes nine cycles, 0.9 us, sooner. A first cut with 15 cycles was set
 from fast_hot before MS1 changed.
+
+Crossings of the drawn integrator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` (signoff run of signoff/crossings/crossings.toml, the tap array, int_cap and
+the OTA extracted, the bias core at four times the area with MS1 still 20 um long) met every row:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Row
+     - Worst
+     - Where
+   * - OTA phase margin
+     - 65.09 deg
+     - slow_cold_bcs
+   * - OTA unity-gain bandwidth
+     - 39.90 MHz
+     - fast_hot_wcs
+   * - common-mode phase margin
+     - 64.07 deg
+     - slow_cold_bcs
+   * - psrr, worst of 5 samples
+     - 67.75 dB
+     - slow_cold_bcs
+   * - centre error, worst of 5 samples
+     - 0.195% FS
+     - fast_hot_low
+   * - bias_start (start_us)
+     - 1.173 us
+     - fast_hot_low
+   * - power-down current at 85 C
+     - 0.907 uA
+     - fast_hot_wcs
+
+The bias_start figure led to the MS1 change above. With MS1 at 5 um, bias_start gave 0.542 and
+0.489 us at fast_hot_low and slow_cold_bcs (signoff sim of the same configuration). It was not
+rerun at fast_hot_wcs, and the other rows were not rerun.
+
+With wire resistance in the tap array and the OTA (``make ota-rc``), ota_loop gave 47.04, 39.01
+and 53.95 MHz, 70.86, 73.88 and 66.37 degrees and a least loaded gain of 67.12, 69.96 and
+62.30 dB at typical, slow_cold and fast_hot, against 46.34, 38.48 and 53.17 MHz and 69.80,
+72.80 and 65.35 degrees with capacitance only (CI run of commit 5ee3ecb).
+
+
+Integrator layout
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - LVS of int_cap and the OTA refused their schematics.
+     - The schematics still held the estimated wire loads (cparasitic), which are ideal elements.
+     - Both lose them once drawn. Every bench that holds them simulates the extracted cells.
+   * - The OTA's own bench read 55.7 degrees at fast_hot on the schematic, where ota_loop read
+       66.1 on the same OTA.
+     - It loaded each virtual ground with a lumped 1.9 pF cap_cmim, the plan's estimate of the
+       array's capacitance, which in the array is spread along the rppd bodies behind their
+       resistance. A scratch copy with the real tap array gave 66.4 degrees, and one without the
+       lumped capacitor 66.3.
+     - Two 25 kOhm rppd to vcm at each virtual ground, Rin and the taps, whose model carries
+       their own capacitance, and no lumped capacitor.
+   * - Magic's GDS could not tell rhigh from rppd, and rhigh lacked nSD.
+     - Both are drawn on the same layers in Magic's output.
+     - scripts/extblock.py takes a 0.5 um wide body as rhigh (only RSP and RSN are that width)
+       and adds nSD over it as well as EXTBlock over both.
+   * - The OTA's phase margin at fast_hot fell from 65.8 to 62.2 degrees with int_cap and the
+       OTA extracted.
+     - int_cap puts about 238 fF of bottom plate and wiring on each output, against the 100 fF
+       estimate, and the OTA's own wiring adds about 60 fF more.
+     - Nulling resistors of 14 um (see Bandwidth over mismatch): 65.35 degrees in CI.
+
+The figures of the drawn blocks on their own, from the CI run of commit 5ee3ecb:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (extracted)
+     - typical
+     - slow_cold
+     - fast_hot
+   * - int_cap, each side from virtual ground to output
+     - 20.025 pF
+     - 22.013 pF
+     - 18.036 pF
+   * - int_cap, difference of the sides
+     - 0
+     - 0
+     - 0
+   * - OTA alone on kit loads, unity-gain bandwidth
+     - 56.5 MHz
+     - 74.0 MHz
+     - 49.6 MHz
+   * - OTA alone on kit loads, phase margin
+     - 76.5 deg
+     - 83.1 deg
+     - 70.2 deg
+
+The two sides of int_cap are one drawing turned by 180 degrees, so they extract to the same
+figure, and the row catches an asymmetric slip only. The OTA's own bench draws a fixed 5 uA,
+where the bias cell gives 3.43 uA at slow_cold and 6.52 uA at fast_hot, so its bandwidth is
+highest at slow_cold. The whole-modulator ota_loop, with the bias cell, holds the specification's
+rows. The planted fault with both Miller capacitors at half their area took the OTA's own phase
+margin to 40.8 to 47.0 degrees.
+
+The OTA layout leaves these as they are: M3/M4 in the order ABBAAB, because three units a side
+can't be common-centroid in one row, no dummies beside M11/M12 and M3/M4, MG1 as one 12 um finger
+in the row of 8 um units, and tracks of each row in the same order on both sides rather than
+mirrored, which puts up to 4 fF more on some n-side nets than on their p twins (tail 80.9 fF,
+stage1p 54.9 against stage1n 51.0, outp 61.3 against outn 64.5 fF, before the guard ring).

@@ -359,3 +359,122 @@ cases through it:
      - The datasheet's noise section: 1360 nV/rtHz (136 uV rms) from scripts/vref_noise.py on
        the block figures of the model bench at slow_cold in the CI run of commit 21cea50
        (model). No row holds it.
+
+Review of the integrator before drawing
+---------------------------------------
+
+Before the OTA and int_cap were drawn, the integrator was read again on commit b7fedb9 from
+operating points and loaded gain of single runs of the OTA with the real bias cell, and of the
+bias cell loaded two ways:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, and result
+   * - I1
+     - The second-stage cascode kept 6 mV over saturation at fast_hot, and with an output at
+       0.3 V M11 sat in triode (vds 0.076 V against vdss 0.159 V). The loaded gain fell from
+       61.8 dB at the centre to 60.2 dB with each output 0.1 V off it. The cascode gate came
+       from a 0.5/1 um diode, which does not follow M5's saturation voltage.
+     - low
+     - A replica stack for the cascode gate (M10 at M11's current density on M10B in triode),
+       wider M5/M6 and M11/M12 for a lower vdss, and 8/8 um fixed loads for first-stage gain.
+       A margin of 50 mV on each of M5, M6, M11 and M12 at the outputs' ends is out of reach:
+       PSP's vdss floor of 0.111 V at 27 C and 0.134 V at 85 C needs 0.32 and 0.37 V under a
+       0.3 V output (design notes, Cascode headroom, three attempts). It stays on the pending
+       list with its best figure, and the loaded gain is held instead.
+     - ota_loop prints the least loaded gain of the centre and both offsets, and the own row
+       ota_loaded_gain holds it at 62 dB or more: 62.27, 67.22 and 70.05 dB at fast_hot, typical and slow_cold in the CI run of commit 5ee3ecb, every block that is drawn extracted. Margins on the schematic OTA at the
+       outputs' ends: 0.005, 0.012 and -0.030 V at slow_cold, typical and fast_hot.
+   * - I2
+     - bias_start loaded the reference with one 4/1 um diode where the OTA's mirrors hold about
+       372 um2, so the OTA's supply took three to four times the bench's figure to settle,
+       and that is what the BIAS state waits for.
+     - low
+     - bias_start carries the OTA held as in BIAS and prints start_us, the later of the
+       reference and the OTA's supply within 5%, and ready_us. BIAS is twice the slowest
+       start_us of the three corners.
+     - In the CI run of commit 5ee3ecb: start_us 0.461, 0.514 and 0.477 us and ready_us 0.919, 1.253 and 0.663 us at typical, slow_cold and fast_hot, and BIAS is 11 cycles (1.1 us, twice 0.514 us). Data-valid came at 2.8958 us at worst, against 3.7958 us before.
+   * - I3
+     - The unity-gain bandwidth over mismatch was 31.91 MHz at slow_cold (sample 29), 6% over
+       30 MHz, and drawing the OTA and int_cap would add load.
+     - medium
+     - The bias core's M1, M2, M7 and MS2 on a 16/2 um unit and M3/M4 at 8/4 um, four times the
+       gate area, following the split of the current spread in the design notes (OTA
+       bandwidth over mismatch).
+     - ota_loop, worst of 50 samples at slow_cold (ota_bandwidth_mismatch row): 36.53 MHz (sample 29) in the CI run of commit 5ee3ecb with the tap array, int_cap and the OTA extracted, against 33 MHz sought and 30 MHz in the row. The current sigma fell from 9.0 to 5.1 uA.
+   * - I4
+     - The OTA schematic was a strip 4540 wide and 960 high, with notes printed over each other.
+     - low
+     - Redrawn in two rows, the signal path above and the bias and common-mode feedback below.
+     - doc/ota_schematic.png (make figures): no note over another. The netlist of the redrawn
+       schematic matches the intended one in netgen (scripts/compare_cells.sh).
+
+Review of the drawn integrator's plan
+-------------------------------------
+
+The changed plan (the OTA's new second stage, cascode reference and common-mode pair, the
+larger bias core, the new bias_start and BIAS state, and the drawn integrator) was then reviewed
+from the specification and the plan with those changes alone, by working concrete cases through
+it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, and result
+   * - D1
+     - BIAS was cut to 13 cycles, twice the slow_cold figure, while fast_hot started slowest
+       (0.735 us, 1.77 times within 13 cycles), and the ff, 1.08 V, 85 C crossing and
+       mismatch were not run.
+     - medium
+     - The crossings were run and showed the larger core starting slowly when hot (reference
+       0.906 us at fast_hot_low). The start-up pull-up MS1 went from 20 to 5 um, which keeps
+       the kick on until the core is near its final current. BIAS is twice the slowest start
+       of the three corners, 11 cycles.
+     - bias_start at the crossings (make crossings configuration, signoff sim): OTA supply within 5% in 0.542 us at fast_hot_low and 0.489 us at slow_cold_bcs, and in the CI run of commit 5ee3ecb at most 0.514 us at the three corners, so 11 cycles hold 2.03 times the slowest. Mismatch of the start-up was not run.
+   * - D2
+     - bias_start held the OTA's inputs at vcm through 25 kOhm, where BIAS parks every tap at vss,
+       and readiness by supply current alone settles before the output common mode and the
+       NMOS bias lines.
+     - medium
+     - The OTA carries the tap array with every driver parked and +0.5 FS from 50 ohm, and
+       ready_us adds the output common mode within 5 mV and vcasc and nbias within 1%. The
+       differential output is left out, because the DAC moves it in FILL.
+     - In the CI run of commit 5ee3ecb, ready_us 0.919, 1.253 and 0.663 us at typical, slow_cold and fast_hot, under the 1.9 us of BIAS and FILL, and the wake-up run met every row at all three corners.
+   * - D3
+     - The common-mode pair at 4/1 um raised its source-gate voltage, leaving the tail MC0
+       at slow_cold with little headroom.
+     - medium
+     - The pair is 8/1 um in two fingers: 53 mV over saturation for MC0 at slow_cold
+       (schematic), and the common-mode loop is still slowed enough for its margin.
+     - cm_loop in the CI run of commit 5ee3ecb: 70.5, 71.3 and 67.5 degrees at typical, slow_cold and fast_hot on the extracted OTA; psrr worst of 50 samples 65.2 dB at slow_cold.
+   * - D4
+     - The sense node's 250 kOhm with the rhigh bodies' capacitance adds a pole near the
+       common-mode loop's crossing.
+     - low
+     - CSP and CSN (0.29 pF cap_cmim) already bypass each sense resistor, and the extracted
+       OTA carries the bodies' and the wiring's capacitance.
+     - cm_loop on the extracted OTA: 70.5, 71.3 and 67.5 degrees at typical, slow_cold and fast_hot in the CI run of commit 5ee3ecb, and 64.1 degrees at slow_cold_bcs at the crossings (every drawn block extracted).
+   * - D5
+     - The CPU budget of one signoff run and the longest whole-modulator command could pass
+       their limits with three extracted blocks.
+     - medium
+     - Measured in CI, where no bench shares results with another.
+     - In the CI run of commit 5ee3ecb, make check took 1103 s on 8 cores and the benches of signoff/gotfir.toml about 106 minutes of single-threaded runs before the faults. The longest whole-modulator runs took 13.5 minutes (wakeup, time-out 50) and 13.0 minutes (typical, time-out 45), within a third of each.
+   * - D6
+     - The 62 dB gain row had 0.2 dB of margin at fast_hot, and M10B (0.18 um2) moved cascp
+       almost one for one with its threshold.
+     - low
+     - M10B at 1.2/1.2 um, eight times the area. The row stays at 62 dB, the figure that the
+       cascode was widened for.
+     - ota_loaded_gain 62.27 dB at fast_hot in the CI run of commit 5ee3ecb. Mismatch of the gain was not run.

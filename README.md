@@ -25,34 +25,35 @@ and a wake-up sequencer raises `valid` once the loop has settled.
 
 ## Results
 
-The figures below are from `signoff run signoff/gotfir.toml` in the CI run of commit 21cea50
+The figures below are from `signoff run signoff/gotfir.toml` in the CI run of commit 5ee3ecb
 (`bash .ci/run` on a fresh clone with an empty HOME), at the corners of the specification:
 typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V,
-85 C, bcs passives). Every bench that holds the tap array simulates its extracted netlist (Magic,
-capacitance only), and every other cell comes from its schematic, so each figure is from the
-schematic with the extracted tap array, except the two tap rows, which hold the extracted array
-alone, the SNDR row, which is from the model fed by block runs on the same netlists, and the
-sequencer's rows. signoff writes the same table to build/signoff/gotfir/spec/table.md, and
-`make datasheet` writes doc/datasheet.md from it.
+85 C, bcs passives). Every bench that holds a drawn block (the tap array, int_cap and the OTA)
+simulates its extracted netlist (Magic, capacitance only), and the other cells (bias, comp_sum,
+strongarm) come from their schematics. signoff labels its rows "on the schematic" because those
+cells are not drawn. The SNDR row is from the model fed by block runs on the same netlists, and
+the sequencer's rows come from Icarus and the flow. signoff writes the same table to
+build/signoff/gotfir/spec/table.md, and `make datasheet` writes doc/datasheet.md from it.
 
 | Row of the specification | Limit | Worst figure | Where | Bench |
 |---|---|---|---|---|
-| SNDR at -6 dBFS, 2 ns rms jitter, circuit noise included (model) | 56 dB or more | 70.33 dB | slow_cold | model |
-| SNDR stretch goal (model, printed only) | 62 dB or more | 70.33 dB | slow_cold | model |
-| data-valid after power-down release, +0.5 FS | 5 us or less | 3.80 us | slow_cold | wakeup |
-| recovered input, 256 cycles after valid, +0.5 FS | 1% FS or less | 0.238% FS | fast_hot | wakeup |
-| recovered input at -0.25 FS | 1% FS or less | 0.089% FS | typical | typical |
+| SNDR at -6 dBFS, 2 ns rms jitter, circuit noise included (model) | 56 dB or more | 70.78 dB | slow_cold | model |
+| SNDR stretch goal (model, printed only) | 62 dB or more | 70.78 dB | slow_cold | model |
+| data-valid after power-down release, +0.5 FS | 5 us or less | 2.90 us | slow_cold | wakeup |
+| recovered input, 256 cycles after valid, +0.5 FS | 1% FS or less | 0.236% FS | fast_hot | wakeup |
+| recovered input at -0.25 FS | 1% FS or less | 0.088% FS | typical | typical |
 | model against transistors, +0.5 FS | 1% FS or less | 0.046% FS | slow_cold | wakeup |
-| active power, all supplies and vref | 1.6 mW or less | 0.338 mW | typical | wakeup |
-| OTA phase margin in the integrator | 60 degrees or more | 64.8 degrees | fast_hot | ota_loop |
-| OTA unity-gain bandwidth in the integrator | 30 MHz or more | 37.3 MHz | slow_cold | ota_loop |
-| OTA unity-gain bandwidth, worst of 50 samples (own row) | 30 MHz or more | 31.8 MHz | slow_cold | ota_loop |
-| common-mode loop phase margin | 60 degrees or more | 69.5 degrees | fast_hot | cm_loop |
-| supply rejection at 10 kHz, worst of 50 samples | 50 dB or more | 63.9 dB | slow_cold | psrr |
-| centre of the held integrator against full scale, worst of 50 samples (own row) | 0.76% FS or less | 0.272% FS | fast_hot | psrr |
-| input-referred circuit noise, 229 Hz to 10 kHz, .noise estimate (own row) | 40 uV rms or less | 12.9 uV rms | fast_hot | noise |
-| bias start-up to within 5% | 1.5 us or less | 0.110 us | fast_hot | bias_start |
-| power-down current at 85 C | 2 uA or less | 0.946 uA | fast_hot | powerdown |
+| active power, all supplies and vref | 1.6 mW or less | 0.337 mW | typical | wakeup |
+| OTA phase margin in the integrator | 60 degrees or more | 65.4 degrees | fast_hot | ota_loop |
+| OTA unity-gain bandwidth in the integrator | 30 MHz or more | 38.5 MHz | slow_cold | ota_loop |
+| OTA unity-gain bandwidth, worst of 50 samples (own row) | 30 MHz or more | 36.5 MHz | slow_cold | ota_loop |
+| OTA loaded gain, least of the centre and each output 0.1 V off it (own row) | 62 dB or more | 62.27 dB | fast_hot | ota_loop |
+| common-mode loop phase margin | 60 degrees or more | 67.5 degrees | fast_hot | cm_loop |
+| supply rejection at 10 kHz, worst of 50 samples | 50 dB or more | 65.2 dB | slow_cold | psrr |
+| centre of the held integrator against full scale, worst of 50 samples (own row) | 0.76% FS or less | 0.192% FS | fast_hot | psrr |
+| input-referred circuit noise, 229 Hz to 10 kHz, .noise estimate (own row) | 40 uV rms or less | 12.3 uV rms | fast_hot | noise |
+| bias start-up, reference and the OTA's supply within 5% | 1.5 us or less | 0.514 us | slow_cold | bias_start |
+| power-down current at 85 C | 2 uA or less | 0.925 uA | fast_hot | powerdown |
 | decisions lost by the quantizer and chain (own row) | 0 | 0 | every corner | quantizer |
 | integrator peak after valid, each output (own row) | 0.08 V or less | 0.063 V | fast_hot | wakeup |
 | longest run of equal decisions after valid, model's plus one less the transistors' (own row) | 0 or more | 1 | every corner | wakeup |
@@ -60,49 +61,61 @@ sequencer's rows. signoff writes the same table to build/signoff/gotfir/spec/tab
 | tap weight sum error, worst of 50 samples (own row) | 0.2% or less | 0.137% | slow_cold | tap_weights |
 | sequencer testbench failures, RTL and gates, alone and in the model | 0 | 0 | Icarus | sequencer |
 | sequencer outputs unknown after reset | 0 | 0 | Icarus | sequencer |
-| sequencer setup slack, slow and fast, 5% derate | 0 ns or more | 88.72 ns | routed | sequencer_flow |
-| sequencer hold slack, slow and fast, 5% derate | 0 ns or more | 0.125 ns | routed | sequencer_flow |
+| sequencer setup slack, slow and fast, 5% derate | 0 ns or more | 88.66 ns | routed | sequencer_flow |
+| sequencer hold slack, slow and fast, 5% derate | 0 ns or more | 0.123 ns | routed | sequencer_flow |
 | sequencer detailed-routing violations | 0 | 0 | routed | sequencer_flow |
 
-Every row is met, and both configurations ended in SIGNOFF PASS. The four planted faults were
-caught in the same run: Miller capacitors drawn at a tenth of their width took the OTA's phase
-margin to -12.9 degrees at fast_hot, compensation resistors drawn in reverse order took the
-model's SNDR to 50.8 dB at slow_cold, the BIAS state counted one cycle short gave 40 failures in
-the sequencer's testbenches, and the tap segment left out of the drawn array took the weight
-error to 14.28%.
+Every row is met, and all four configurations (gotfir, tap_array, int_cap and ota) ended in
+SIGNOFF PASS. The planted faults were caught in the same run: Miller capacitors drawn in the
+OTA's layout at a tenth of their width took the integrator's phase margin to -8.1 degrees at
+fast_hot, compensation resistors drawn in reverse order took the model's SNDR to 50.4 dB at
+slow_cold, the BIAS state counted one cycle short gave 40 failures in the sequencer's
+testbenches, the tap segment left out of the drawn array took the weight error to 14.28%, and
+Miller capacitors drawn at half their area took the OTA's own phase margin to 40.8 degrees at
+fast_hot.
 
 | Model at -6 dBFS, 2 ns rms jitter | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| SNDR, 8-tap FIR DAC, circuit noise included | 73.50 dB | 70.33 dB | 71.20 dB |
-| SNDR, one NRZ tap | 47.86 dB | 48.34 dB | 47.43 dB |
-| recovered +0.5 FS, model | 0.49817 | 0.49848 | 0.49743 |
-| recovered +0.5 FS, transistors | 0.49830 | 0.49893 | 0.49762 |
-| model against transistors | 0.013% FS | 0.046% FS | 0.019% FS |
+| SNDR, 8-tap FIR DAC, circuit noise included | 72.62 dB | 70.78 dB | 71.28 dB |
+| SNDR, one NRZ tap | 47.44 dB | 48.35 dB | 47.38 dB |
+| recovered +0.5 FS, model | 0.49818 | 0.49849 | 0.49769 |
+| recovered +0.5 FS, transistors | 0.49832 | 0.49894 | 0.49764 |
+| model against transistors | 0.013% FS | 0.046% FS | 0.004% FS |
 
 | Wake-up run, +0.5 FS | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| data-valid after release | 3.7957 us | 3.7958 us | 3.7956 us |
-| recovered error | 0.170% FS | 0.107% FS | 0.238% FS |
-| current from vdd, sequencer core included | 255.3 uA | 172.7 uA | 345.0 uA |
-| of which the sequencer core, from its own run | 2.87 uA | 2.57 uA | 3.92 uA |
-| current from vref | 39.8 uA | 33.9 uA | 49.7 uA |
-| power | 0.338 mW | 0.214 mW | 0.495 mW |
-| integrator peak after valid, each output | 60.2 mV | 46.0 mV | 63.2 mV |
+| data-valid after release | 2.8957 us | 2.8958 us | 2.8956 us |
+| recovered error | 0.168% FS | 0.106% FS | 0.236% FS |
+| current from vdd, sequencer core included | 254.8 uA | 175.3 uA | 334.9 uA |
+| of which the sequencer core, from its own run | 2.67 uA | 2.32 uA | 3.52 uA |
+| current from vref | 39.7 uA | 33.8 uA | 49.7 uA |
+| power | 0.337 mW | 0.216 mW | 0.482 mW |
+| integrator peak after valid, each output | 60.2 mV | 48.3 mV | 63.2 mV |
 | longest run of equal decisions, transistors and model | 3 and 3 | 3 and 3 | 4 and 4 |
+
+| Integrator and bias | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| OTA unity-gain bandwidth, phase margin | 46.3 MHz, 69.8 deg | 38.5 MHz, 72.8 deg | 53.2 MHz, 65.4 deg |
+| OTA loaded gain, least of centre and 0.1 V off it | 67.2 dB | 70.1 dB | 62.3 dB |
+| OTA supply current | 234.0 uA | 158.8 uA | 309.1 uA |
+| common-mode loop crossing, phase margin | 4.0 MHz, 70.5 deg | 3.3 MHz, 71.3 deg | 4.6 MHz, 67.5 deg |
+| reference current | 4.98 uA | 3.43 uA | 6.52 uA |
+| reference within 5% after the release | 0.161 us | 0.176 us | 0.058 us |
+| OTA supply within 5% after the release (bias_start row) | 0.461 us | 0.514 us | 0.477 us |
+| OTA output common mode and bias lines settled (ready_us) | 0.919 us | 1.253 us | 0.663 us |
 
 | Noise bench, referred to the source behind 50 ohm | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| in band, 229 Hz to 10 kHz | 12.20 uV rms | 11.00 uV rms | 12.90 uV rms |
-| density at 10 Hz | 1840 nV/rtHz | 1652 nV/rtHz | 1951 nV/rtHz |
-| density at 1 kHz | 190 nV/rtHz | 171 nV/rtHz | 201 nV/rtHz |
-| density at 10 kHz | 74.4 nV/rtHz | 67.5 nV/rtHz | 78.3 nV/rtHz |
+| in band, 229 Hz to 10 kHz | 11.51 uV rms | 10.30 uV rms | 12.26 uV rms |
+| density at 10 Hz | 1719 nV/rtHz | 1528 nV/rtHz | 1837 nV/rtHz |
+| density at 1 kHz | 178 nV/rtHz | 159 nV/rtHz | 190 nV/rtHz |
+| density at 10 kHz | 71.4 nV/rtHz | 64.5 nV/rtHz | 75.6 nV/rtHz |
 
 ngspice's devices are silent in transient, so the circuit noise is an estimate from .noise of the
 held integrator at its centre, and the model adds it at the input (see Real-number model). The
 flicker noise of the OTA's input pair sets most of it. In the model the white noise on vref that costs
-1 dB of SNDR at slow_cold is about 1360 nV/rtHz, 136 uV rms in 10 kHz (scripts/vref_noise.py on
-the model bench's block figures of the same CI run, run by `make datasheet`; design notes, Noise
-on vref).
+1 dB of SNDR at slow_cold is VREF_NOISE (scripts/vref_noise.py on the model bench's block figures
+of the same CI run, run by `make datasheet`; design notes, Noise on vref).
 
 The wake-up and typical runs complete at every corner. The recovered figures are taken with
 each input driven from a 50 ohm source with 1 pF of pad at the pin. That source sets most of the
@@ -114,7 +127,11 @@ In power-down each input draws 16.4 uA at typical and 20.1 uA at fast_hot from i
 through the parked taps and the feedforward resistors (powerdown bench, 85 C). That current is
 not a supply current and is not counted in the power-down row.
 
-Rows that are not met or not built are listed in signoff/pending, which CI prints. It is empty.
+Rows that are not met or not built are listed in signoff/pending, which CI prints. It holds one
+row of the project's own, out of reach: a margin of 50 mV over saturation for each second-stage
+device and cascode with each output 0.1 V off centre, which the model's saturation voltage in
+weak inversion does not allow under a 0.3 V output (best figure -0.030 V at fast_hot; design
+notes, Cascode headroom). The loaded gain that the cascode serves is held by its own row.
 
 ## Real-number model
 
@@ -175,15 +192,15 @@ make check                 # the test command: unit tests, then signoff run on e
 
 `make typ` takes VIN in units of full scale (-1 to +1, the differential reference rail) and PD
 as 0 or 1. A value that is not a number or lies out of range stops with an error before anything
-is built. It builds the netlists and the tap array layout, prints a line as each phase starts,
+is built. It builds the netlists and the three layouts, prints a line as each phase starts,
 runs the typical bench at VIN in build/signoff/typ, and ends with the figures of that run, each
 line naming the level: valid time, density of ones, supply and reference currents, power, the
 integrator's peak, the longest run of equal decisions, and the recovered input with its error
 against VIN. With PD=1 it runs the power-down bench at typical and 27 C instead. `make corners`
 runs every bench at every corner, `make mc` runs the 50-sample mismatch sets of psrr,
 tap_weights and ota_loop, `make netlist` writes every netlist under build/, `make figures`
-redraws the OTA figure in doc/ from its schematic, and `make clean` removes build/.
-`make layout` draws the tap array (see Layout), `make model` runs the model bench at every
+redraws the OTA schematic figure and the layout pictures in doc/, and `make clean` removes build/.
+`make layout` draws the tap array, int_cap and the OTA (see Layout), `make model` runs the model bench at every
 corner (see Real-number model), and `make datasheet` writes doc/datasheet.md and its plots from
 the last `signoff run signoff/gotfir.toml` (DATASHEET_RUN names another run folder). JOBS=N limits
 every signoff call of a target to N cores.
@@ -204,8 +221,11 @@ resistance and with the sequencer on transistors, and these runs were not repeat
 
 ## Sequencer
 
-The sequencer in rtl/sequencer.sv is synthesized by Yosys (scripts/synth.tcl) to the kit's cells
-for the transistor runs. Its testbench (tests/sequencer/sequencer_tb.sv) releases pd in the low
+The sequencer in rtl/sequencer.sv steps from OFF through BIAS (11 cycles), FILL (8) and SETTLE
+(8) to VALID, 2 or 3 cycles after the release of pd. BIAS is twice the slowest start of the bias
+reference and the OTA's supply that bias_start measures at the three corners (0.514 us, at
+slow_cold), so data-valid comes about 29 cycles after the release. It is synthesized by Yosys
+(scripts/synth.tcl) to the kit's cells for the transistor runs. Its testbench (tests/sequencer/sequencer_tb.sv) releases pd in the low
 and in the high half of the clock, checks every state, its length in cycles and every output
 after each rising edge, powers down from VALID and from the middle of FILL, and on the RTL forces
 every state code and count to check that each unused one falls to OFF. It runs on the RTL and on
@@ -246,7 +266,7 @@ runs. The power-down bench keeps the whole routed sequencer on transistors
 
 | Bench | On transistors | As logic in Icarus |
 |---|---|---|
-| wakeup and typical | every block of the modulator, the sequencer's four output buffers and the bench's load buffers (wakeup also runs the sequencer's core alone) | the routed sequencer's core (56 cells) |
+| wakeup and typical | every block of the modulator, the sequencer's four output buffers and the bench's load buffers (wakeup also runs the sequencer's core alone) | the routed sequencer's core (57 cells) |
 | powerdown | the whole modulator with the routed sequencer, and a second clock path and sequencer on their own supply | nothing |
 | every other bench | the blocks it names | nothing |
 
@@ -268,16 +288,49 @@ signoff/tap_array.toml` on the extracted layout).
 ![tap array](doc/tap_array_layout.png)
 
 ```
-make layout                    # GDS in build/layout, own rule script, then DRC, LVS and extraction
-make doc/tap_array_layout.png  # the picture above, drawn from the GDS
+make layout                    # the three GDS in build/layout, own rule script, DRC, LVS, extraction
+make figures                   # the pictures in doc/, drawn from the GDS
 signoff run signoff/tap_array.toml
-make taps-rc                   # the same GDS extracted with wire resistance: weights, coupling
+signoff run signoff/int_cap.toml
+signoff run signoff/ota.toml
+make taps-rc                   # the array extracted with wire resistance: weights, coupling
+make ota-rc                    # ota_loop at every corner with the array and the OTA so extracted
 make wakeup-rc                 # the wake-up run at typical on that extraction
-make layout-rc                 # both, outside CI
+make layout-rc                 # all three, outside CI
 ```
 
-signoff checks the array with the kit's DRC deck (antenna and density rules are not run), netgen
-LVS, and its weight row on the extracted netlist. scripts/rules.py measures two rules of the kit
+The integrating capacitors are drawn by layout/int_cap.tcl, which reads the unit and switch
+sizes from cells/int_cap.tcl and places each device with the kit's own Magic procedures. The ten
+2 pF cap_cmim units of each side (36.45 um square) sit in one 4 x 5 array in a mirrored
+checkerboard, so both sides share the array's centre as their centroid, inside a ring of 22
+dummy units whose plates are both on vss. The top plates, on the virtual grounds, run on
+TopMetal1 in the channels between units, and the bottom plates, on the outputs, on Metal5 and
+Metal4. The n side is the p side's drawing turned by 180 degrees, wiring and reset switches
+included, so both sides see the same wiring. The cell measures 289.4 x 359.6 um (104,054 um2).
+
+![int_cap](doc/int_cap_layout.png)
+
+The OTA is drawn by layout/ota.tcl in six rows of its own finger strips, each of one device type
+on one bulk net with a tie strip along it, centred on one vertical axis: from the bottom, the
+common-mode loads, the bias diodes and the start-up side of the cascode reference, the fixed
+first-stage loads, the second stages and cascodes, the PMOS current sources and bias mirrors
+(every 8/1 um unit in one row), the input pair and the common-mode pair. The input pair is
+interdigitated ABBA four times on one shared tail with dummy fingers at both ends. The p half of
+the second stage, cascodes, current sources, Miller capacitors and nulling resistors is the
+mirror of the n half about the axis, and the capacitors and the rhigh sense resistors (four
+47.5 um segments in series a side) sit above the rows. Each net runs on one vertical Metal3 spine
+beside the axis, and a ring of substrate ties on vss surrounds the block. The cell measures
+125.8 x 176.8 um (22,260 um2).
+
+![ota](doc/ota_layout.png)
+
+signoff checks each drawn block with the kit's DRC deck (antenna and density rules are not run),
+netgen LVS, and its own row on the extracted netlist: the tap weights for the array, the
+difference of the two sides' integrating capacitance for int_cap (benches/int_cap.sp), and the
+phase margin of the OTA closed as the integrator on kit loads alone (benches/ota_alone.sp, with
+a 5 uA bias sink, 20 pF cap_cmim feedback, 25 kOhm rppd at each virtual ground and a 20 kOhm
+rhigh summing load). The whole-modulator configuration simulates all three from their extracted
+netlists. scripts/rules.py measures two rules of the kit
 on the same GDS: the largest distance from N+ active outside an n-well to a substrate tie
 (LU.b, 20 um) and the space beside wide metal (M1.e, Mn.e, M1.f and Mn.f, TM2.bR). It prints the
 worst figure and the violations of each and fails on any violation.
@@ -329,38 +382,41 @@ closes inside that cell.
 | rtl/ | the wake-up sequencer in SystemVerilog |
 | model/ | the real-number model in SystemVerilog, one module a block, and its testbench |
 | flow/ | the OpenROAD flow's configuration and constraints of the sequencer |
-| layout/ | the Magic script that draws the tap array |
+| layout/ | the Magic scripts that draw the tap array, int_cap and the OTA |
 | scripts/ | the set-up check (need.sh), the tap script, the bench clock writer, the DC estimator, the schematic writer, the netlist comparison of leaf cells, synthesis, the sequencer's flow script, the splitter of the routed sequencer (sequencer_core.py), the SPICE converter of the sequencer, the EXTBlock step, the own rule script, the coupling check of the array with wire resistance, the layout picture, the model runner, the SNDR routine, the vref noise search and the datasheet writer |
 | benches/ | ngspice decks, the clock of the whole-modulator decks (clock.sp, generated by scripts/clock.py), the wakeup, model, psrr, noise and cm_loop commands, the block decks of the model, the sequencer bench and the recovery of whole-modulator figures |
 | tests/ | unit tests, test inputs in tests/cases, planted faults in tests/faults, the sequencer's testbenches |
 | signoff/ | the sign-off configurations, the locked limits, the list of open items, and the crossings and wire-resistance configurations, which CI does not run |
-| doc/ | design review, design notes, the datasheet and its plots (made by `make datasheet`), the OTA schematic figure (made by `make figures`) and the picture of the tap array layout |
+| doc/ | design review, design notes, the datasheet and its plots (made by `make datasheet`), the OTA schematic figure and the pictures of the three layouts (made by `make figures`) |
 
 ## CPU time
 
-Measured in the CI run of commit 21cea50 (`bash .ci/run` on a fresh clone, 8 cores, `make check`
-in 898 s), as the wall time of each single-threaded run or command from its first file to its
-last, which bounds its CPU time. The runs of `signoff run signoff/gotfir.toml` took 70 minutes in
-all, before the planted faults.
+Measured in the CI run of commit 5ee3ecb (`bash .ci/run` on a fresh clone, 8 cores, `make check`
+in 1103 s), as the wall time of each single-threaded run or command from its first file to its
+last, which bounds its CPU time. The runs of `signoff run signoff/gotfir.toml` took 106 minutes
+in all, before the planted faults.
 
 | Bench | Runs | Minutes in all | Longest run, minutes | Time-out, minutes |
 |---|---|---|---|---|
-| wakeup | 3 | 31.3 | 10.5 | 50 |
-| typical | 1 | 9.6 | 9.6 | 45 |
-| psrr | 150 | 9.1 | 0.1 | 30 |
-| powerdown | 3 | 7.7 | 2.6 | 30 |
-| model | 3 | 4.0 | 1.4 | 10 |
-| ota_loop | 53 | 3.8 | 0.1 | 30 |
+| wakeup | 3 | 39.9 | 13.5 | 50 |
+| psrr | 150 | 14.9 | 0.2 | 30 |
+| ota_loop | 53 | 14.5 | 0.5 | 30 |
+| typical | 1 | 13.0 | 13.0 | 45 |
+| powerdown | 3 | 8.3 | 3.0 | 30 |
+| model | 3 | 6.2 | 2.2 | 10 |
+| bias_start | 3 | 3.9 | 1.4 | 30 |
 | quantizer | 3 | 2.2 | 0.8 | 30 |
 | tap_weights | 150 | 1.3 | 0.0 | 30 |
-| sequencer_flow | 1 | 0.9 | 0.9 | 30 |
-| noise | 3 | 0.2 | 0.1 | 30 |
-| cm_loop | 3 | 0.2 | 0.1 | 30 |
-| bias_start | 3 | 0.1 | 0.0 | 30 |
+| sequencer_flow | 1 | 1.0 | 1.0 | 30 |
+| noise | 3 | 0.3 | 0.1 | 30 |
+| cm_loop | 3 | 0.3 | 0.1 | 30 |
 | sequencer | 1 | 0.0 | 0.0 | 30 |
 
-The wake-up command is the longest at 10.5 minutes at one corner: the whole-modulator run
-(8.8 to 9.1 minutes of ngspice's analysis time), the sequencer core's own run, the block decks
-and the model. Alone on an idle machine it took 11.1 minutes of CPU at typical (commit ad38e34).
-Before the sequencer's core ran in Icarus the whole-modulator run alone took about 21.5 minutes
-of CPU (design notes, Cost of the whole-modulator runs).
+The wake-up command is the longest at 13.5 minutes at one corner: the whole-modulator run, the
+sequencer core's own run, the block decks and the model. Run by itself at typical, beside up to
+five other single-threaded runs, it took 10.1 minutes of CPU (commit 5c13dd7, before the OTA's
+guard ring, `signoff sim signoff/gotfir.toml wakeup --corner typical`). The times in CI are
+longer, because every bench shares the 8 cores. With
+the tap array alone drawn, the CI run of commit 21cea50 took 10.5 minutes for the wake-up command
+and 898 s for `make check`. Before the sequencer's core ran in Icarus the whole-modulator run
+alone took about 21.5 minutes of CPU (design notes, Cost of the whole-modulator runs).
