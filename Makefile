@@ -26,7 +26,7 @@ all: netlist
 
 help:
 	@echo 'Designer targets (times are for one run on an idle core):'
-	@echo '  make typ VIN=0.25 PD=0   whole modulator at typical, prints the recovered input      12 min'
+	@echo '  make typ VIN=0.25 PD=0   whole modulator at typical, prints the recovered input      10 min'
 	@echo '  make typ PD=1            power-down bench at typical, 27 C                           3 min'
 	@echo '  make netlist             every netlist under build/, the sequencer through the flow  1 min'
 	@echo '  make layout              tap array, int_cap and OTA GDS, rule script, DRC, LVS, pex  1 min'
@@ -37,7 +37,7 @@ help:
 	@echo '  make model               real-number model bench at every corner                     3 min a corner'
 	@echo '  make corners             every bench at every corner                                 60 min on 8 cores'
 	@echo '  make mc                  50-sample mismatch sets of psrr, tap_weights and ota_loop   10 min on 8 cores'
-	@echo '  make check               unit tests, then signoff run on every configuration         15 min on 8 cores'
+	@echo '  make check               unit tests, then signoff run on every configuration         18 min on 8 cores'
 	@echo '  make datasheet           doc/datasheet.md and its plots from the last signoff run    8 min'
 	@echo '  make figures             OTA schematic and the three layout pictures in doc/        1 min'
 	@echo '  make psrr-zeros          psrr with the DAC held at all zeros, 50 samples, slow_cold  5 min'
@@ -235,7 +235,7 @@ typ: typ-arguments | need-sim need-layout
 	        || { echo "typ: the run failed (see build/typ.log)"; exit 1; }; \
 	    grep -E '^(powerdown|row)' build/typ.log; \
 	else \
-	    echo "typ: whole modulator at typical, VIN=$(VIN) FS, drawn blocks extracted (about 12 minutes)"; \
+	    echo "typ: whole modulator at typical, VIN=$(VIN) FS, drawn blocks extracted (about 10 minutes)"; \
 	    $(SIM) --out $(TYP_OUT) $(CONFIG) typical --corner typical --at vin_fs=$(VIN) > build/typ.log 2>&1 \
 	        || { echo "typ: the run failed (see build/typ.log)"; exit 1; }; \
 	    post=$$(find $(TYP_OUT) -name post.log | head -1); \

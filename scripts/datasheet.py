@@ -30,7 +30,7 @@ SOURCES = {"sndr": "model", "sndr_stretch": "model", "tap_weight_error": "extrac
            "tap_sum_error": "extracted array", "sequencer_bench": "RTL and gates in Icarus",
            "sequencer_unknowns": "RTL and gates in Icarus", "sequencer_setup": "routed sequencer",
            "sequencer_hold": "routed sequencer", "sequencer_routing": "routed sequencer",
-           "input_noise": "schematic, extracted tap array, .noise estimate"}
+           "input_noise": "{netlists}, .noise estimate"}
 PORTS = """| Port | Direction | Level | Function |
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | analog and logic supply |
@@ -72,6 +72,23 @@ def rows(run):
     return [spec for spec in limits["spec"] + own.get("spec", [])], table
 
 
+def drawn_cells():
+    """The cells that signoff/gotfir.toml simulates from their extracted layouts."""
+    config = tomllib.loads(need(ROOT / "signoff/gotfir.toml").read_text())
+    cells = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    if not cells:
+        raise DatasheetError("signoff/gotfir.toml names no drawn cell")
+    return cells
+
+
+def in_words(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def netlists():
+    return f"extracted {in_words(drawn_cells())}, other cells schematic"
+
+
 def margin(spec, worst):
     if "min" in spec:
         return worst - spec["min"]
@@ -92,7 +109,7 @@ def spec_table(specs, table):
         numbers = [value for _, value, _ in values]
         typical = [value for corner, value, _ in values if corner == "typical"]
         worst = min(numbers) if "min" in spec else max(numbers)
-        source = SOURCES.get(spec["name"], "schematic, extracted tap array")
+        source = SOURCES.get(spec["name"], "{netlists}").format(netlists=netlists())
         middle = f"{max(typical) if 'max' in spec else min(typical):.4g}" if typical else "not run"
         lines.append(f"| {spec['about']} | {limit} | {min(numbers):.4g} | {middle} | "
                      f"{max(numbers):.4g} | {margin(spec, worst):.4g} | {spec.get('unit', '')} | {source} |")
@@ -226,6 +243,16 @@ def plots(run, output, scratch, jobs):
     return points, result
 
 
+def layout_pictures(output):
+    lines = []
+    for cell in drawn_cells():
+        picture = f"{cell}_layout.png"
+        if not (output / picture).exists():
+            raise DatasheetError(f"{output / picture} is missing; make figures draws it")
+        lines += [f"![{cell.replace('_', ' ')} layout]({picture})", ""]
+    return lines
+
+
 def commit_of(run):
     root = run.resolve().parent.parent.parent
     done = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
@@ -257,9 +284,9 @@ def write(run, output, scratch, jobs):
         "",
         f"Every figure below is from `signoff run signoff/gotfir.toml` on commit {commit}, which ended in "
         f"SIGNOFF {verdict}, at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and "
-        "fast_hot (ff, 1.32 V, 85 C, bcs passives). Transistor figures hold every cell from its schematic "
-        "and the tap array from its extracted layout (capacitance only). The SNDR rows come from the "
-        "real-number model, fed by block runs on the same netlists at the same corner.",
+        f"fast_hot (ff, 1.32 V, 85 C, bcs passives). Transistor figures hold {in_words(drawn_cells())} "
+        "from their extracted layouts (capacitance only) and every other cell from its schematic. The SNDR "
+        "rows come from the real-number model, fed by block runs on the same netlists at the same corner.",
         "",
         "## Block diagram",
         "",
@@ -308,8 +335,7 @@ def write(run, output, scratch, jobs):
         "",
         "![wake-up](datasheet_wakeup.png)",
         "",
-        "![tap array layout](tap_array_layout.png)",
-        "",
+        *layout_pictures(output),
         "## Noise",
         "",
         "ngspice's devices are silent in transient and it has no periodic noise analysis, so the circuit "

@@ -114,7 +114,7 @@ fast_hot.
 ngspice's devices are silent in transient, so the circuit noise is an estimate from .noise of the
 held integrator at its centre, and the model adds it at the input (see Real-number model). The
 flicker noise of the OTA's input pair sets most of it. In the model the white noise on vref that costs
-1 dB of SNDR at slow_cold is VREF_NOISE (scripts/vref_noise.py on the model bench's block figures
+1 dB of SNDR at slow_cold is about 1303 nV/rtHz, 130 uV rms in 10 kHz (scripts/vref_noise.py on the model bench's block figures
 of the same CI run, run by `make datasheet`; design notes, Noise on vref).
 
 The wake-up and typical runs complete at every corner. The recovered figures are taken with
@@ -189,6 +189,10 @@ make help                  # the targets and their typical times
 make typ VIN=0.25 PD=0     # whole modulator at typical, prints the recovered input and its error
 make check                 # the test command: unit tests, then signoff run on every configuration
 ```
+
+On a fresh clone of commit aa9d257 with an empty HOME, `make typ VIN=0.25 PD=0` built the
+netlists and the three layouts and ended in 10.1 minutes with recovered_fs = 0.249141, an error
+of 0.086% FS, and no tracked file changed.
 
 `make typ` takes VIN in units of full scale (-1 to +1, the differential reference rail) and PD
 as 0 or 1. A value that is not a number or lies out of range stops with an error before anything

@@ -4,7 +4,7 @@
 
 gotfir is a hard macro on IHP SG13G2: a first-order, single-bit, fully differential continuous-time delta-sigma modulator that converts a 10 kHz band to a 10 MHz bitstream. Its feedback DAC is an 8-tap FIR filter on a flip-flop chain, so a timing error of a clock edge integrates a small step instead of a full-scale one, and a compensation tap set restores the first-order noise transfer function. A power-down pin stops the clock and every bias, and a wake-up sequencer raises valid once the loop has settled.
 
-Every figure below is from `signoff run signoff/gotfir.toml` on commit 21cea50, which ended in SIGNOFF PASS, at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Transistor figures hold every cell from its schematic and the tap array from its extracted layout (capacitance only). The SNDR rows come from the real-number model, fed by block runs on the same netlists at the same corner.
+Every figure below is from `signoff run signoff/gotfir.toml` on commit 5ee3ecb, which ended in SIGNOFF PASS, at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Transistor figures hold tap_array, int_cap and ota from their extracted layouts (capacitance only) and every other cell from its schematic. The SNDR rows come from the real-number model, fed by block runs on the same netlists at the same corner.
 
 ## Block diagram
 
@@ -37,36 +37,37 @@ Minimum and maximum are over the three corners and, where a row holds 50 mismatc
 
 | Row | Limit | Minimum | Typical | Maximum | Margin | Unit | From |
 |---|---|---|---|---|---|---|---|
-| SNDR in 10 kHz at -6 dBFS near 1 kHz, 2 ns rms clock-edge jitter, 262144-point FFT (model) | at least 56 | 70.33 | 73.5 | 73.5 | 14.33 | dB | model |
-| SNDR stretch goal, same conditions (model) | at least 62 (stretch) | 70.33 | 73.5 | 73.5 | 8.334 | dB | model |
-| data-valid after power-down release, bias start-up included, DC input +0.5 FS (transistors) | at most 5 | 3.796 | 3.796 | 3.796 | 1.204 | us | schematic, extracted tap array |
-| input recovered from the 256 cycles after data-valid, error magnitude (transistors, extracted tap array) | at most 1 | 0.1066 | 0.1701 | 0.2377 | 0.7623 | % FS | schematic, extracted tap array |
-| recovered input, model against transistors, magnitude of the difference | at most 1 | 0.01341 | 0.01341 | 0.04565 | 0.9543 | % FS | schematic, extracted tap array |
-| active power over the 256 cycles after data-valid, all supplies and the reference rail (transistors) | at most 1.6 | 0.3382 | 0.3382 | 0.3382 | 1.262 | mW | schematic, extracted tap array |
-| input recovered from 256 cycles after data-valid at -0.25 FS, error magnitude (transistors) | at most 1 | 0.08897 | 0.08897 | 0.08897 | 0.911 | % FS | schematic, extracted tap array |
-| differential loop phase margin in the integrator (transistors) | at least 60 | 64.78 | 68.47 | 70.92 | 4.777 | deg | schematic, extracted tap array |
-| differential loop unity-gain bandwidth in the integrator (transistors) | at least 30 | 37.26 | 45.76 | 54.35 | 7.263 | MHz | schematic, extracted tap array |
-| common-mode feedback loop phase margin in the integrator (transistors) | at least 60 | 69.5 | 72 | 72.1 | 9.502 | deg | schematic, extracted tap array |
-| closed-integrator supply rejection at 10 kHz, input-referred, DAC held, worst of 50 mismatch samples (transistors) | at least 50 | 63.92 | 71.47 | 99.47 | 13.92 | dB | schematic, extracted tap array |
-| reference current within 5% of final after power-down release and after a supply ramp, the later of the two (transistors) | at most 1.5 | 0.08461 | 0.08461 | 0.1103 | 1.39 | us | schematic, extracted tap array |
-| power-down current at 85 C, clock running, all supplies and the reference rail (transistors) | at most 2 | 0.07357 | 0.2068 | 0.9463 | 1.054 | uA | schematic, extracted tap array |
+| SNDR in 10 kHz at -6 dBFS near 1 kHz, 2 ns rms clock-edge jitter, 262144-point FFT (model) | at least 56 | 70.78 | 72.62 | 72.62 | 14.78 | dB | model |
+| SNDR stretch goal, same conditions (model) | at least 62 (stretch) | 70.78 | 72.62 | 72.62 | 8.783 | dB | model |
+| data-valid after power-down release, bias start-up included, DC input +0.5 FS (transistors) | at most 5 | 2.896 | 2.896 | 2.896 | 2.104 | us | extracted tap_array, int_cap and ota, other cells schematic |
+| input recovered from the 256 cycles after data-valid, error magnitude (transistors, extracted tap array) | at most 1 | 0.1057 | 0.1685 | 0.2357 | 0.7643 | % FS | extracted tap_array, int_cap and ota, other cells schematic |
+| recovered input, model against transistors, magnitude of the difference | at most 1 | 0.004275 | 0.01338 | 0.04555 | 0.9545 | % FS | extracted tap_array, int_cap and ota, other cells schematic |
+| active power over the 256 cycles after data-valid, all supplies and the reference rail (transistors) | at most 1.6 | 0.3375 | 0.3375 | 0.3375 | 1.263 | mW | extracted tap_array, int_cap and ota, other cells schematic |
+| input recovered from 256 cycles after data-valid at -0.25 FS, error magnitude (transistors) | at most 1 | 0.08817 | 0.08817 | 0.08817 | 0.9118 | % FS | extracted tap_array, int_cap and ota, other cells schematic |
+| differential loop phase margin in the integrator (transistors) | at least 60 | 65.35 | 69.8 | 72.8 | 5.352 | deg | extracted tap_array, int_cap and ota, other cells schematic |
+| differential loop unity-gain bandwidth in the integrator (transistors) | at least 30 | 38.48 | 46.34 | 53.17 | 8.484 | MHz | extracted tap_array, int_cap and ota, other cells schematic |
+| common-mode feedback loop phase margin in the integrator (transistors) | at least 60 | 67.5 | 70.45 | 71.32 | 7.503 | deg | extracted tap_array, int_cap and ota, other cells schematic |
+| closed-integrator supply rejection at 10 kHz, input-referred, DAC held, worst of 50 mismatch samples (transistors) | at least 50 | 65.25 | 73.17 | 96.86 | 15.25 | dB | extracted tap_array, int_cap and ota, other cells schematic |
+| reference current within 5% of final after power-down release and after a supply ramp, the later of the two (transistors) | at most 1.5 | 0.4606 | 0.4606 | 0.5142 | 0.9858 | us | extracted tap_array, int_cap and ota, other cells schematic |
+| power-down current at 85 C, clock running, all supplies and the reference rail (transistors) | at most 2 | 0.07344 | 0.204 | 0.9251 | 1.075 | uA | extracted tap_array, int_cap and ota, other cells schematic |
 | failed checks of the self-checking bench around the model and of the reset test | at most 0 | 0 | 0 | 0 | 0 |  | RTL and gates in Icarus |
 | outputs unknown after reset in the Icarus reset test | at most 0 | 0 | 0 | 0 | 0 |  | RTL and gates in Icarus |
-| worst setup slack of the routed sequencer at slow and fast corners, 5% derate | at least 0 | 88.72 | 88.72 | 88.72 | 88.72 | ns | routed sequencer |
-| worst hold slack of the routed sequencer at slow and fast corners, 5% derate | at least 0 | 0.1252 | 0.1252 | 0.1252 | 0.1252 | ns | routed sequencer |
+| worst setup slack of the routed sequencer at slow and fast corners, 5% derate | at least 0 | 88.66 | 88.66 | 88.66 | 88.66 | ns | routed sequencer |
+| worst hold slack of the routed sequencer at slow and fast corners, 5% derate | at least 0 | 0.1234 | 0.1234 | 0.1234 | 0.1234 | ns | routed sequencer |
 | detailed-routing violations of the sequencer | at most 0 | 0 | 0 | 0 | 0 |  | routed sequencer |
-| decisions lost between the StrongARM, the NOR latch and the first chain flip-flop, +-1 mV alternating (transistors) | at most 0 | 0 | 0 | 0 | 0 |  | schematic, extracted tap array |
-| differential loop unity-gain bandwidth in the integrator, worst of 50 mismatch samples (transistors) | at least 30 | 31.78 | not run | 42.5 | 1.776 | MHz | schematic, extracted tap array |
+| decisions lost between the StrongARM, the NOR latch and the first chain flip-flop, +-1 mV alternating (transistors) | at most 0 | 0 | 0 | 0 | 0 |  | extracted tap_array, int_cap and ota, other cells schematic |
+| differential loop unity-gain bandwidth in the integrator, worst of 50 mismatch samples (transistors) | at least 30 | 36.53 | not run | 42.26 | 6.526 | MHz | extracted tap_array, int_cap and ota, other cells schematic |
 | worst tap weight against its design value, DC conductance against Rin, worst of 50 mismatch samples (extracted tap array) | at most 0.5 | 0.05142 | 0.157 | 0.1691 | 0.3309 | % | extracted array |
 | sum of the realized tap weights against unity, worst of 50 mismatch samples (extracted tap array) | at most 0.2 | 0.001804 | 0.1169 | 0.137 | 0.06297 | % | extracted array |
-| circuit noise from 229 Hz (the lowest bin that the SNDR counts) to 10 kHz, differential, referred to the source behind 50 ohm, estimated by .noise of the held integrator at its centre because the devices are silent in transient (schematic, extracted tap array). The limit is taken from the model without circuit noise at its worst corner: 70.5 dB below a 0.282 V rms tone at slow_cold is 84 uV rms, and a quarter of that power, 42 uV rms, costs 1 dB of SNDR, rounded down to 40 | at most 40 | 11 | 12.2 | 12.9 | 27.1 | uV | schematic, extracted tap array, .noise estimate |
-| input at the pins that centres the held integrator with the DAC at all ones, against the full-scale code, worst of 50 mismatch samples (transistors). The limit is the 1% FS of the recovered row less the error budget's lines that are neither mismatch nor drift of the OTA, taps and drivers: 50 ohm source 0.17%, OTA gain 0.05% and time-constant spread 0.02% FS | at most 0.76 | 0.00025 | 0.2656 | 0.2719 | 0.4881 | % FS | schematic, extracted tap array |
-| largest excursion of each integrator output over the 256 cycles after data-valid at +0.5 FS, half the largest differential output, against the swing of 0.40 V +- 0.08 V at each output that the headroom of the architecture allows at slow_cold (transistors, extracted tap array) | at most 0.08 | 0.04601 | 0.06021 | 0.06323 | 0.01677 | V | schematic, extracted tap array |
-| longest run of equal decisions over the 256 cycles after data-valid at +0.5 FS: the model's at the same corner and input plus one, less the transistors' (transistors against model); a stalled block shows as a long run | at least 0 | 1 | 1 | 1 | 1 |  | schematic, extracted tap array |
+| circuit noise from 229 Hz (the lowest bin that the SNDR counts) to 10 kHz, differential, referred to the source behind 50 ohm, estimated by .noise of the held integrator at its centre because the devices are silent in transient (schematic, extracted tap array). The limit is taken from the model without circuit noise at its worst corner: 70.5 dB below a 0.282 V rms tone at slow_cold is 84 uV rms, and a quarter of that power, 42 uV rms, costs 1 dB of SNDR, rounded down to 40 | at most 40 | 10.3 | 11.51 | 12.26 | 27.74 | uV | extracted tap_array, int_cap and ota, other cells schematic, .noise estimate |
+| input at the pins that centres the held integrator with the DAC at all ones, against the full-scale code, worst of 50 mismatch samples (transistors). The limit is the 1% FS of the recovered row less the error budget's lines that are neither mismatch nor drift of the OTA, taps and drivers: 50 ohm source 0.17%, OTA gain 0.05% and time-constant spread 0.02% FS | at most 0.76 | 0 | 0.1876 | 0.1915 | 0.5685 | % FS | extracted tap_array, int_cap and ota, other cells schematic |
+| largest excursion of each integrator output over the 256 cycles after data-valid at +0.5 FS, half the largest differential output, against the swing of 0.40 V +- 0.08 V at each output that the headroom of the architecture allows at slow_cold (transistors, extracted tap array) | at most 0.08 | 0.04828 | 0.06019 | 0.06324 | 0.01676 | V | extracted tap_array, int_cap and ota, other cells schematic |
+| differential loop's open gain at 1 kHz in the integrator with its real loads, the least of the outputs at their centre and 0.1 V either side of it, where the second-stage cascodes have the least room (transistors). The error budget counts 60 dB | at least 62 | 62.27 | 67.22 | 70.05 | 0.2742 | dB | extracted tap_array, int_cap and ota, other cells schematic |
+| longest run of equal decisions over the 256 cycles after data-valid at +0.5 FS: the model's at the same corner and input plus one, less the transistors' (transistors against model); a stalled block shows as a long run | at least 0 | 1 | 1 | 1 | 1 |  | extracted tap_array, int_cap and ota, other cells schematic |
 
 ## Conditions
 
-The recovered input is taken with each input driven from a 50 ohm source with 1 pF at the pin. In power-down each input draws 20.1 uA at fast_hot and 85 C from its source, through the parked taps and the feedforward resistors. That current is not a supply current and is not in the power-down row.
+The recovered input is taken with each input driven from a 50 ohm source with 1 pF at the pin. In power-down each input draws 20.2 uA at fast_hot and 85 C from its source, through the parked taps and the feedforward resistors. That current is not a supply current and is not in the power-down row.
 
 The SNDR runs hold 0.5 FS at the source at 1029.97 Hz (bin 27 of 262144), 2 ns rms of white jitter on every clock edge, 10 mV rms of white supply noise and the circuit noise of the noise bench at the same corner (see Noise), and the spectrum is taken with a four-term Blackman-Harris window.
 
@@ -74,7 +75,7 @@ The SNDR runs hold 0.5 FS at the source at 1029.97 Hz (bin 27 of 262144), 2 ns r
 
 ![spectrum](datasheet_spectrum.png)
 
-The FIR DAC holds 73.5 dB at 2 ns and 67.2 dB at 5 ns of rms jitter, where one NRZ tap gives 47.9 dB and 39.7 dB (model at typical, block figures of the same run).
+The FIR DAC holds 72.6 dB at 2 ns and 67.7 dB at 5 ns of rms jitter, where one NRZ tap gives 47.4 dB and 40.3 dB (model at typical, block figures of the same run).
 
 ![sndr against jitter](datasheet_jitter.png)
 
@@ -82,19 +83,23 @@ The FIR DAC holds 73.5 dB at 2 ns and 67.2 dB at 5 ns of rms jitter, where one N
 
 ![tap array layout](tap_array_layout.png)
 
+![int cap layout](int_cap_layout.png)
+
+![ota layout](ota_layout.png)
+
 ## Noise
 
 ngspice's devices are silent in transient and it has no periodic noise analysis, so the circuit noise is an estimate from .noise of the integrator held at its centre with the DAC at all ones, its tap array, drivers, summing network, OTA and bias around it. It is referred to the differential source behind the two 50 ohm resistors and integrated from the lowest bin that the SNDR counts (229 Hz) to 10 kHz. The model adds a seeded sequence of the fitted density at its source, so the SNDR rows include it.
 
 | Corner | In band, uV rms | At 1 kHz, nV/rtHz | White, nV/rtHz | 1/f corner, kHz | SNDR | SNDR without circuit noise |
 |---|---|---|---|---|---|---|
-| typical | 12.2 | 190 | 46 | 15.8 | 73.50 dB | 73.07 dB |
-| slow_cold | 11.0 | 171 | 43 | 14.9 | 70.33 dB | 70.52 dB |
-| fast_hot | 12.9 | 201 | 48 | 16.3 | 71.20 dB | 71.68 dB |
+| typical | 11.5 | 178 | 46 | 13.8 | 72.62 dB | 72.69 dB |
+| slow_cold | 10.3 | 159 | 43 | 12.8 | 70.78 dB | 70.73 dB |
+| fast_hot | 12.3 | 190 | 48 | 14.4 | 71.28 dB | 72.79 dB |
 
 ![input-referred noise](datasheet_noise.png)
 
-White noise on vref of 1360 nV/rtHz (136 uV rms in 10 kHz) costs 1 dB of SNDR at slow_cold, against 70.33 dB without it. The figure is taken from the noise power of model runs that lose 4 dB or more, because one seeded record reads its SNDR only to a few tenths of a dB (scripts/vref_noise.py on the model bench of the same run).
+White noise on vref of 1303 nV/rtHz (130 uV rms in 10 kHz) costs 1 dB of SNDR at slow_cold, against 70.78 dB without it. The figure is taken from the noise power of model runs that lose 4 dB or more, because one seeded record reads its SNDR only to a few tenths of a dB (scripts/vref_noise.py on the model bench of the same run).
 
 ## CPU time
 
@@ -102,16 +107,16 @@ Wall minutes of each bench's single-threaded runs, first file to last, which bou
 
 | Bench | Runs | Minutes in all | Longest run, minutes |
 |---|---|---|---|
-| wakeup | 3 | 31.3 | 10.5 |
-| typical | 1 | 9.6 | 9.6 |
-| psrr | 150 | 9.1 | 0.1 |
-| powerdown | 3 | 7.7 | 2.6 |
-| model | 3 | 4.0 | 1.4 |
-| ota_loop | 53 | 3.8 | 0.1 |
+| wakeup | 3 | 39.9 | 13.5 |
+| psrr | 150 | 14.9 | 0.2 |
+| ota_loop | 53 | 14.5 | 0.5 |
+| typical | 1 | 13.0 | 13.0 |
+| powerdown | 3 | 8.3 | 3.0 |
+| model | 3 | 6.2 | 2.2 |
+| bias_start | 3 | 3.9 | 1.4 |
 | quantizer | 3 | 2.2 | 0.8 |
 | tap_weights | 150 | 1.3 | 0.0 |
-| sequencer_flow | 1 | 0.9 | 0.9 |
-| noise | 3 | 0.2 | 0.1 |
-| cm_loop | 3 | 0.2 | 0.1 |
-| bias_start | 3 | 0.1 | 0.0 |
+| sequencer_flow | 1 | 1.0 | 1.0 |
+| noise | 3 | 0.3 | 0.1 |
+| cm_loop | 3 | 0.3 | 0.1 |
 | sequencer | 1 | 0.0 | 0.0 |
