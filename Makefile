@@ -134,36 +134,25 @@ build/sequencer_cosim.vvp: build/sequencer_cosim.v build/sequencer_core.v
 
 netlist: $(NETLISTS) build/sequencer_core.spice build/sequencer_cosim.vvp benches/clock.sp
 
-# tap array layout
+# drawn blocks
 # Magic exits 0 after an error in its script, so the GDS is removed first and must exist after.
-build/layout/tap_array.gds: layout/tap_array.tcl cells/tap_array.tcl cells/taps.tcl scripts/extblock.py | need-layout
-	@mkdir -p build/layout
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tap_array.tcl < /dev/null > build/layout/magic.log 2>&1
-	@! grep -m1 -B2 '^Error' build/layout/magic.log
-	@test -s $@ || { echo "magic wrote no $@ (see build/layout/magic.log)"; exit 1; }
-	@grep '^tap_array:' build/layout/magic.log
-	$(KLAYOUT_PYTHON) scripts/extblock.py $@
+# scripts/extblock.py then adds what Magic leaves out of the resistors. rhigh is the only 0.5 um
+# wide resistor body in the OTA, which tells it from rppd in the GDS.
+RESISTIVE := tap_array ota
+EXTBLOCK_ota := --rhigh-width 0.5
 
-# integrating capacitors
-build/layout/int_cap.gds: layout/int_cap.tcl cells/int_cap.tcl | need-layout
+build/layout/%.gds: layout/%.tcl | need-layout
 	@mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int_cap.tcl < /dev/null > build/layout/int_cap.log 2>&1
-	@! grep -m1 -B2 '^Error' build/layout/int_cap.log
-	@test -s $@ || { echo "magic wrote no $@ (see build/layout/int_cap.log)"; exit 1; }
-	@grep '^int_cap:' build/layout/int_cap.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@! grep -m1 -B2 '^Error' build/layout/$*.log
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
+	@grep '^$*:' build/layout/$*.log
+	$(if $(filter $*,$(RESISTIVE)),$(KLAYOUT_PYTHON) scripts/extblock.py $(EXTBLOCK_$*) $@)
 
-# OTA layout
-# rhigh is the only 0.5 um wide resistor body in the OTA, which tells it from rppd in the GDS.
-build/layout/ota.gds: layout/ota.tcl scripts/extblock.py | need-layout
-	@mkdir -p build/layout
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > build/layout/ota_magic.log 2>&1
-	@! grep -m1 -B2 '^Error' build/layout/ota_magic.log
-	@test -s $@ || { echo "magic wrote no $@ (see build/layout/ota_magic.log)"; exit 1; }
-	@grep '^ota:' build/layout/ota_magic.log
-	$(KLAYOUT_PYTHON) scripts/extblock.py --rhigh-width 0.5 $@
+build/layout/tap_array.gds: cells/tap_array.tcl cells/taps.tcl scripts/extblock.py
+build/layout/int_cap.gds: cells/int_cap.tcl
+build/layout/ota.gds: scripts/extblock.py
 
 rules: $(LAYOUTS)
 	@for gds in $(LAYOUTS); do $(KLAYOUT_PYTHON) scripts/rules.py $$gds || exit 1; done
