@@ -85,8 +85,8 @@ def in_words(names):
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
-def netlists():
-    return f"extracted {in_words(drawn_cells())}, other cells schematic"
+def netlists(drawn):
+    return f"extracted {in_words(drawn)}, other cells schematic"
 
 
 def margin(spec, worst):
@@ -95,7 +95,7 @@ def margin(spec, worst):
     return spec["max"] - worst
 
 
-def spec_table(specs, table):
+def spec_table(specs, table, drawn):
     lines = ["| Row | Limit | Minimum | Typical | Maximum | Margin | Unit | From |",
              "|---|---|---|---|---|---|---|---|"]
     for spec in specs:
@@ -109,7 +109,7 @@ def spec_table(specs, table):
         numbers = [value for _, value, _ in values]
         typical = [value for corner, value, _ in values if corner == "typical"]
         worst = min(numbers) if "min" in spec else max(numbers)
-        source = SOURCES.get(spec["name"], "{netlists}").format(netlists=netlists())
+        source = SOURCES.get(spec["name"], "{netlists}").format(netlists=netlists(drawn))
         middle = f"{max(typical) if 'max' in spec else min(typical):.4g}" if typical else "not run"
         lines.append(f"| {spec['about']} | {limit} | {min(numbers):.4g} | {middle} | "
                      f"{max(numbers):.4g} | {margin(spec, worst):.4g} | {spec.get('unit', '')} | {source} |")
@@ -243,9 +243,9 @@ def plots(run, output, scratch, jobs):
     return points, result
 
 
-def layout_pictures(output):
+def layout_pictures(output, drawn):
     lines = []
-    for cell in drawn_cells():
+    for cell in drawn:
         picture = f"{cell}_layout.png"
         if not (output / picture).exists():
             raise DatasheetError(f"{output / picture} is missing; make figures draws it")
@@ -262,6 +262,7 @@ def commit_of(run):
 def write(run, output, scratch, jobs):
     report = json.loads(need(run / "report.json").read_text())
     specs, table = rows(run)
+    drawn = drawn_cells()
     points, result = plots(run, output, scratch, jobs)
     noise = noise_plot(run, output)
     worst, sndr, reference = reference_noise(run, scratch, jobs)
@@ -284,7 +285,7 @@ def write(run, output, scratch, jobs):
         "",
         f"Every figure below is from `signoff run signoff/gotfir.toml` on commit {commit}, which ended in "
         f"SIGNOFF {verdict}, at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and "
-        f"fast_hot (ff, 1.32 V, 85 C, bcs passives). Transistor figures hold {in_words(drawn_cells())} "
+        f"fast_hot (ff, 1.32 V, 85 C, bcs passives). Transistor figures hold {in_words(drawn)} "
         "from their extracted layouts (capacitance only) and every other cell from its schematic. The SNDR "
         "rows come from the real-number model, fed by block runs on the same netlists at the same corner.",
         "",
@@ -309,7 +310,7 @@ def write(run, output, scratch, jobs):
         "every sample. Typical is the typical corner, its worst sample where there are samples. The margin "
         "is that of the worst figure.",
         "",
-        spec_table(specs, table),
+        spec_table(specs, table, drawn),
         "",
         "## Conditions",
         "",
@@ -335,7 +336,7 @@ def write(run, output, scratch, jobs):
         "",
         "![wake-up](datasheet_wakeup.png)",
         "",
-        *layout_pictures(output),
+        *layout_pictures(output, drawn),
         "## Noise",
         "",
         "ngspice's devices are silent in transient and it has no periodic noise analysis, so the circuit "
