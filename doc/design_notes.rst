@@ -2145,6 +2145,23 @@ Integrator layout
      - Both are drawn on the same layers in Magic's output.
      - scripts/extblock.py takes a 0.5 um wide body as rhigh (only RSP and RSN are that width)
        and adds nSD over it as well as EXTBlock over both.
+   * - The first bias_start with the OTA read 3.78 us at typical: the OTA's supply swung between
+       200 and 255 uA to the end of the run, with outp at 0.8 to 1.09 V and outn at 10 mV.
+     - The deck tied each OTA input to the virtual ground of its own side, so the reset switches
+       closed a positive loop and the OTA latched.
+     - The inputs cross as in ota_loop (inp on vgn): 0.57 to 0.74 us at the three corners.
+   * - ota_loop stopped with "vector gain_high_db is not available" once it measured the gain
+       at the offsets.
+     - Each op and ac makes a plot of its own, and a vector of an earlier plot is reached only by
+       the plot's name.
+     - The deck copies ac3.gain_high_db into the last plot before it prints.
+   * - The wake-up command stopped in the sequencer core's own run: "unknown subckt: xcore.xu1
+       ... sg13g2_and2_1".
+     - The flow resynthesized the sequencer for the new BIAS count with cells that the wakeup
+       bench's cell list did not name, and signoff supplies a command bench only the cells it
+       lists.
+     - The list names every cell of the routed core (57 cells with 11 BIAS cycles). A later
+       synthesis that needs another cell stops the same way.
    * - The OTA's phase margin at fast_hot fell from 65.8 to 62.2 degrees with int_cap and the
        OTA extracted.
      - int_cap puts about 238 fF of bottom plate and wiring on each output, against the 100 fF

@@ -130,8 +130,8 @@ not a supply current and is not counted in the power-down row.
 Rows that are not met or not built are listed in signoff/pending, which CI prints. It holds one
 row of the project's own, out of reach: a margin of 50 mV over saturation for each second-stage
 device and cascode with each output 0.1 V off centre, which the model's saturation voltage in
-weak inversion does not allow under a 0.3 V output (best figure -0.030 V at fast_hot; design
-notes, Cascode headroom). The loaded gain that the cascode serves is held by its own row.
+weak inversion does not allow under a 0.3 V output (best figure -0.030 V at fast_hot, from a
+scratch copy of ota_loop on the OTA's schematic; design notes, Cascode headroom). The loaded gain that the cascode serves is held by its own row.
 
 ## Real-number model
 
@@ -227,8 +227,8 @@ resistance and with the sequencer on transistors, and these runs were not repeat
 
 The sequencer in rtl/sequencer.sv steps from OFF through BIAS (11 cycles), FILL (8) and SETTLE
 (8) to VALID, 2 or 3 cycles after the release of pd. BIAS is twice the slowest start of the bias
-reference and the OTA's supply that bias_start measures at the three corners (0.514 us, at
-slow_cold), so data-valid comes about 29 cycles after the release. It is synthesized by Yosys
+reference and the OTA's supply that bias_start measures at the three corners (0.514 us at
+slow_cold in the CI run of commit 5ee3ecb, bias schematic, drawn blocks extracted), so data-valid comes about 29 cycles after the release. It is synthesized by Yosys
 (scripts/synth.tcl) to the kit's cells for the transistor runs. Its testbench (tests/sequencer/sequencer_tb.sv) releases pd in the low
 and in the high half of the clock, checks every state, its length in cycles and every output
 after each rising edge, powers down from VALID and from the middle of FILL, and on the RTL forces
@@ -310,7 +310,8 @@ checkerboard, so both sides share the array's centre as their centroid, inside a
 dummy units whose plates are both on vss. The top plates, on the virtual grounds, run on
 TopMetal1 in the channels between units, and the bottom plates, on the outputs, on Metal5 and
 Metal4. The n side is the p side's drawing turned by 180 degrees, wiring and reset switches
-included, so both sides see the same wiring. The cell measures 289.4 x 359.6 um (104,054 um2).
+included, so both sides see the same wiring. The cell measures 289.4 x 359.6 um (104,054 um2, from
+`signoff run signoff/int_cap.toml` on the extracted layout in the CI run of commit 5ee3ecb).
 
 ![int_cap](doc/int_cap_layout.png)
 
@@ -324,7 +325,8 @@ the second stage, cascodes, current sources, Miller capacitors and nulling resis
 mirror of the n half about the axis, and the capacitors and the rhigh sense resistors (four
 47.5 um segments in series a side) sit above the rows. Each net runs on one vertical Metal3 spine
 beside the axis, and a ring of substrate ties on vss surrounds the block. The cell measures
-125.8 x 176.8 um (22,260 um2).
+125.8 x 176.8 um (22,260 um2, from `signoff run signoff/ota.toml` on the extracted layout in the
+CI run of commit 5ee3ecb).
 
 ![ota](doc/ota_layout.png)
 
