@@ -150,8 +150,8 @@ build/layout/%.gds: layout/%.tcl | need-layout
 	@grep '^$*:' build/layout/$*.log
 	$(if $(filter $*,$(RESISTIVE)),$(KLAYOUT_PYTHON) scripts/extblock.py $(EXTBLOCK_$*) $@)
 
-build/layout/tap_array.gds: cells/tap_array.tcl cells/taps.tcl scripts/extblock.py
-build/layout/int_cap.gds: cells/int_cap.tcl
+build/layout/tap_array.gds: cells/tap_array.tcl cells/taps.tcl layout/sizes.tcl scripts/extblock.py
+build/layout/int_cap.gds: cells/int_cap.tcl layout/sizes.tcl
 build/layout/ota.gds: scripts/extblock.py
 
 rules: $(LAYOUTS)

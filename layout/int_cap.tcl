@@ -4,31 +4,8 @@
 set gds_out build/layout/int_cap.gds
 
 # unit and switch sizes from the cell description
-proc pins {args} {}
-proc cmim {name nets params reason} {
-    dict set ::sizes $name $params
-}
-proc nmos {name nets params reason} {
-    dict set ::sizes $name $params
-}
-proc pmos {name nets params reason} {
-    dict set ::sizes $name $params
-}
-source cells/int_cap.tcl
-
-proc um {value} {
-    return [string map {u ""} $value]
-}
-
-proc size {name key} {
-    foreach param [dict get $::sizes $name] {
-        lassign [split $param =] name_of value
-        if {$name_of eq $key} {
-            return [um $value]
-        }
-    }
-    error "$name has no $key"
-}
+source layout/sizes.tcl
+read_sizes cells/int_cap.tcl
 
 foreach name [dict keys $sizes] {
     if {[string match C* $name] && ([size $name w] != [size CP1 w] || [size $name l] != [size CP1 l])} {

@@ -5,19 +5,8 @@
 set gds_out build/layout/tap_array.gds
 
 # driver sizes from the cell description, whose resistors are drawn below
-proc pins {args} {}
-proc rppd {args} {}
-proc nmos {name nets params reason} {
-    dict set ::sizes $name $params
-}
-proc pmos {name nets params reason} {
-    dict set ::sizes $name $params
-}
-source cells/tap_array.tcl
-
-proc um {value} {
-    return [string map {u ""} $value]
-}
+source layout/sizes.tcl
+read_sizes cells/tap_array.tcl
 
 proc rect {layer x1 y1 x2 y2} {
     box [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
@@ -415,11 +404,8 @@ proc mosfet {type xd fingers finger_width edge rail} {
 
 # width of one finger, and the fingers
 proc fingers {name} {
-    foreach param [dict get $::sizes $name] {
-        lassign [split $param =] key value
-        set $key $value
-    }
-    return [list [expr {[um $w] / double($ng)}] $ng]
+    set ng [size $name ng]
+    return [list [expr {[size $name w] / double($ng)}] $ng]
 }
 
 # tap drivers
