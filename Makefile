@@ -189,23 +189,15 @@ taps-rc: build/layout/tap_array.gds build/xschem/tap_array.spice | need-sim
 wakeup-rc: netlist $(LAYOUTS) $(RC_CONFIG) | need-sim
 	$(SIM) --out build/signoff/wakeup_rc $(RC_CONFIG) wakeup --corner typical | grep -E '^(wakeup|row|Not)'
 
-doc/tap_array_layout.png: build/layout/tap_array.gds scripts/layout_png.py
-	@$(NEED) pngquant klayout:klayout.lay
-	@mkdir -p build/figures
-	$(KLAYOUT_PYTHON) scripts/layout_png.py $< build/figures/tap_array_layout.png
-	pngquant --force --speed 1 32 --output $@ build/figures/tap_array_layout.png
+# a picture of each drawn block, as wide as its shape needs
+PNG_WIDTH_int_cap := --width 1000
+PNG_WIDTH_ota := --width 800
 
-doc/int_cap_layout.png: build/layout/int_cap.gds scripts/layout_png.py
+doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
 	@$(NEED) pngquant klayout:klayout.lay
 	@mkdir -p build/figures
-	$(KLAYOUT_PYTHON) scripts/layout_png.py --width 1000 $< build/figures/int_cap_layout.png
-	pngquant --force --speed 1 32 --output $@ build/figures/int_cap_layout.png
-
-doc/ota_layout.png: build/layout/ota.gds scripts/layout_png.py
-	@$(NEED) pngquant klayout:klayout.lay
-	@mkdir -p build/figures
-	$(KLAYOUT_PYTHON) scripts/layout_png.py --width 800 $< build/figures/ota_layout.png
-	pngquant --force --speed 1 32 --output $@ build/figures/ota_layout.png
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $(PNG_WIDTH_$*) $< build/figures/$*_layout.png
+	pngquant --force --speed 1 32 --output $@ build/figures/$*_layout.png
 
 # designer runs
 typ-arguments:
