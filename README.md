@@ -370,7 +370,9 @@ that ends in SIGNOFF OPEN has failed only on items listed in signoff/pending, ea
 reason, and CI prints that list.
 
 The limits are those of the specification, in signoff/gotfir.limits.toml, a copy of the locked
-file that is never edited here. Benches are plain ngspice decks in benches/, except wakeup,
+file that is never edited here. The configurations of the drawn blocks alone (tap_array, int_cap,
+ota and the tap array with wire resistance) take the same three corners from
+signoff/corners/blocks.toml. Benches are plain ngspice decks in benches/, except wakeup,
 model, psrr, noise and cm_loop, commands that write their own decks, and the two sequencer benches.
 `benches/sequencer.tcl` runs both sequencer testbenches in Icarus on the RTL and on the
 synthesized gates and prints the sums of failures and unknown outputs, and
