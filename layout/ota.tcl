@@ -21,7 +21,8 @@ set zero_length 14
 kit_cell ota_zero_res rppd [list w 2 l $zero_length guard 0 bar 0]
 # RSP and RSN are four straight rhigh segments in series each
 set sense_segments 4
-kit_cell ota_sense_res rhigh [list w 0.5 l [expr {190.0 / $sense_segments}] guard 0 bar 0]
+set segment_length [expr {190.0 / $sense_segments}]
+kit_cell ota_sense_res rhigh [list w 0.5 l $segment_length guard 0 bar 0]
 
 load ota
 units microns
@@ -311,7 +312,7 @@ foreach entry $row_list {
 set miller_half_x [expr {$miller_width / 2 + 0.6}]
 set miller_half [expr {$miller_length / 2 + 0.6}]
 set sense_half 7.6
-set segment_half 24.18
+set segment_half [expr {$segment_length / 2 + 0.43}]
 set zero_half [expr {$zero_length / 2 + 0.43}]
 set segment_pitch 2.0
 set inner [expr {$centre_band + [llength $p_nets] * $spine_pitch + 1.0}]
