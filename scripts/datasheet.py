@@ -31,6 +31,8 @@ SOURCES = {"sndr": "model", "sndr_stretch": "model", "tap_weight_error": "extrac
            "sequencer_unknowns": "RTL and gates in Icarus", "sequencer_setup": "routed sequencer",
            "sequencer_hold": "routed sequencer", "sequencer_routing": "routed sequencer",
            "input_noise": "{netlists}, .noise estimate"}
+# rows judged at typical alone whose bench also ran at these corners for other rows
+UNJUDGED_CORNERS = {"active_power": ("slow_cold", "fast_hot")}
 PORTS = """| Port | Direction | Level | Function |
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | analog and logic supply |
@@ -61,24 +63,31 @@ def figure(log, name):
     return float(found[-1])
 
 
-def rows(run):
+def rows(run, config):
     limits = tomllib.loads(need(ROOT / "signoff/gotfir.limits.toml").read_text())
     table = {}
     with open(need(run / "spec/values.csv")) as stream:
         for entry in csv.DictReader(stream):
             corner = entry["where"].split()[0]
             table.setdefault(entry["row"], []).append((corner, float(entry["value"]), entry["unit"]))
-    own = tomllib.loads(need(ROOT / "signoff/gotfir.toml").read_text())
-    return [spec for spec in limits["spec"] + own.get("spec", [])], table
+    return [spec for spec in limits["spec"] + config.get("spec", [])], table
 
 
-def drawn_cells():
+def configuration():
+    return tomllib.loads(need(ROOT / "signoff/gotfir.toml").read_text())
+
+
+def drawn_cells(config):
     """The cells that signoff/gotfir.toml simulates from their extracted layouts."""
-    config = tomllib.loads(need(ROOT / "signoff/gotfir.toml").read_text())
     cells = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
     if not cells:
         raise DatasheetError("signoff/gotfir.toml names no drawn cell")
     return cells
+
+
+def cornerless_benches(config):
+    """Benches that simulate no corner of the specification (Icarus and the flow)."""
+    return {bench["name"] for bench in config.get("bench", []) if bench.get("no_corners")}
 
 
 def in_words(names):
@@ -95,25 +104,99 @@ def margin(spec, worst):
     return spec["max"] - worst
 
 
-def spec_table(specs, table, drawn):
+def short_name(spec):
+    return re.split(r",| \(", spec["about"])[0]
+
+
+def bench_of(spec):
+    return spec["figure"].split(".")[0]
+
+
+def unjudged(run, specs):
+    """Figures of a typical-only row's bench at the corners where the row is not judged."""
+    found = {}
+    for spec in specs:
+        bench, name = spec["figure"].split(".")
+        for corner in UNJUDGED_CORNERS.get(spec["name"], ()):
+            folder = run / "spec" / bench / corner
+            logs = [folder / log for log in ("command.log", "run.log") if (folder / log).exists()]
+            if not logs:
+                raise DatasheetError(f"{folder} holds no log of bench {bench}")
+            found.setdefault(spec["name"], {})[corner] = figure(logs[0].read_text(), name)
+    return found
+
+
+def columns(spec, values, cornerless):
+    """Minimum, typical and maximum cells. A single figure is printed once, never as a minimum or maximum."""
+    numbers = [value for _, value, _ in values]
+    corners = list(dict.fromkeys(corner for corner, _, _ in values))
+    typical = [value for corner, value, _ in values if corner == "typical"]
+    middle = f"{max(typical) if 'max' in spec else min(typical):.4g}" if typical else "not run"
+    if len(numbers) == 1:
+        if cornerless:
+            return "one run", f"{numbers[0]:.4g}", "one run"
+        if corners == ["typical"]:
+            return "typical only", middle, "typical only"
+        return f"{corners[0]} only", f"{numbers[0]:.4g} at {corners[0]}", f"{corners[0]} only"
+    if len(corners) == 1 and corners != ["typical"]:
+        return f"{min(numbers):.4g} at {corners[0]}", middle, f"{max(numbers):.4g} at {corners[0]}"
+    return f"{min(numbers):.4g}", middle, f"{max(numbers):.4g}"
+
+
+def spec_table(specs, table, drawn, cornerless=(), others=None):
+    others = others or {}
     lines = ["| Row | Limit | Minimum | Typical | Maximum | Margin | Unit | From |",
              "|---|---|---|---|---|---|---|---|"]
     for spec in specs:
         values = table.get(spec["name"])
+        unit = spec.get("unit", "")
         limit = f"at least {spec['min']:g}" if "min" in spec else f"at most {spec['max']:g}"
         if spec.get("stretch"):
             limit += " (stretch)"
         if not values:
-            lines.append(f"| {spec['about']} | {limit} | not measured | | | | {spec.get('unit', '')} | |")
+            lines.append(f"| {spec['about']} | {limit} | not measured | | | | {unit} | |")
             continue
         numbers = [value for _, value, _ in values]
-        typical = [value for corner, value, _ in values if corner == "typical"]
         worst = min(numbers) if "min" in spec else max(numbers)
         source = SOURCES.get(spec["name"], "{netlists}").format(netlists=netlists(drawn))
-        middle = f"{max(typical) if 'max' in spec else min(typical):.4g}" if typical else "not run"
-        lines.append(f"| {spec['about']} | {limit} | {min(numbers):.4g} | {middle} | "
-                     f"{max(numbers):.4g} | {margin(spec, worst):.4g} | {spec.get('unit', '')} | {source} |")
+        least, middle, greatest = columns(spec, values, bench_of(spec) in cornerless)
+        lines.append(f"| {spec['about']} | {limit} | {least} | {middle} | {greatest} | {margin(spec, worst):.4g} | "
+                     f"{unit} | {source} |")
+        if spec["name"] in others:
+            figures = in_words([f"{value:.4g} {unit} at {corner}" for corner, value in others[spec["name"]].items()])
+            lines.append(f"| {short_name(spec)}, the same {bench_of(spec)} runs at the other corners: {figures}, "
+                         f"no limit | none | | | | | {unit} | {source} |")
     return "\n".join(lines)
+
+
+def alone(specs, table, cornerless):
+    """The sentences that name the rows judged at one corner or at none."""
+    by_corner, sampled, runs = {}, [], []
+    for spec in specs:
+        values = table.get(spec["name"])
+        if not values:
+            continue
+        corners = list(dict.fromkeys(corner for corner, _, _ in values))
+        if bench_of(spec) in cornerless and len(values) == 1:
+            runs.append(SOURCES.get(spec["name"], bench_of(spec)))
+        elif len(values) == 1:
+            by_corner.setdefault(corners[0], []).append(short_name(spec))
+        elif len(corners) == 1:
+            sampled.append(f"The row of {short_name(spec)}, worst of {len(values)} mismatch samples, is judged at "
+                           f"{corners[0]} alone, and its minimum and maximum are over those samples.")
+    sentences = []
+    for corner, names in by_corner.items():
+        listed = in_words([names[0]] + ["of " + name for name in names[1:]])
+        subject = f"The row of {listed} is judged" if len(names) == 1 else f"The rows of {listed} are judged"
+        shown = "its figure under Typical" + " with the corner named" * (corner != "typical")
+        sentences.append(f'{subject} at {corner} alone, so {"it" if len(names) == 1 else "each"} shows {shown} and '
+                         f'"{corner} only" under Minimum and Maximum.')
+    sentences += sampled
+    if runs:
+        sentences.append("Rows of benches that simulate no corner of the specification "
+                         f'({", ".join(dict.fromkeys(runs))}) show their one figure under Typical and "one run" under '
+                         "Minimum and Maximum.")
+    return sentences
 
 
 def run_minutes(run):
@@ -261,8 +344,11 @@ def commit_of(run):
 
 def write(run, output, scratch, jobs):
     report = json.loads(need(run / "report.json").read_text())
-    specs, table = rows(run)
-    drawn = drawn_cells()
+    config = configuration()
+    specs, table = rows(run, config)
+    drawn = drawn_cells(config)
+    cornerless = cornerless_benches(config)
+    others = unjudged(run, specs)
     points, result = plots(run, output, scratch, jobs)
     noise = noise_plot(run, output)
     worst, sndr, reference = reference_noise(run, scratch, jobs)
@@ -306,11 +392,12 @@ def write(run, output, scratch, jobs):
         PORTS,
         "## Specification",
         "",
-        "Minimum and maximum are over the three corners and, where a row holds 50 mismatch samples, over "
-        "every sample. Typical is the typical corner, its worst sample where there are samples. The margin "
-        "is that of the worst figure.",
+        " ".join(["Where a row is judged at the three corners, minimum and maximum are over them and, where it "
+                  "holds 50 mismatch samples, over every sample. Typical is the typical corner, its worst sample "
+                  "where there are samples. The margin is that of the worst figure.",
+                  *alone(specs, table, cornerless)]),
         "",
-        spec_table(specs, table, drawn),
+        spec_table(specs, table, drawn, cornerless, others),
         "",
         "## Conditions",
         "",
