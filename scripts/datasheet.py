@@ -203,7 +203,8 @@ def run_minutes(run):
     """Wall minutes of each bench's runs, first file to last, which bound their CPU time."""
     totals = {}
     for folder in sorted((run / "spec").glob("*/*")):
-        times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
+        # links lead to build products made before the run, so only the run's own files count
+        times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file() and not path.is_symlink()]
         if folder.is_dir() and times:
             bench = folder.parent.name
             spent = (max(times) - min(times)) / 60

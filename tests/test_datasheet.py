@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 import datasheet
@@ -76,3 +78,16 @@ def test_missing_corner_run_fails(tmp_path, monkeypatch):
     write_log(tmp_path, "slow_cold", "power_mw = 0.216\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.unjudged(tmp_path, [TYPICAL])
+
+
+def test_run_minutes_ignore_linked_build_products(tmp_path):
+    folder = tmp_path / "run" / "spec" / "typical" / "typical"
+    folder.mkdir(parents=True)
+    product = tmp_path / "sequencer_cosim.vvp"
+    product.write_text("")
+    os.utime(product, (0, 0))
+    for name, seconds in (("run.sp", 1000), ("post.log", 1600)):
+        (folder / name).write_text("")
+        os.utime(folder / name, (seconds, seconds))
+    (folder / "cosim1").symlink_to(product)
+    assert datasheet.run_minutes(tmp_path / "run") == {"typical": (1, 10.0, 10.0)}
