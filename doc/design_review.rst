@@ -478,3 +478,25 @@ it:
      - M10B at 1.2/1.2 um, eight times the area. The row stays at 62 dB, the figure that the
        cascode was widened for.
      - ota_loaded_gain 62.27 dB at fast_hot in the CI run of commit 5ee3ecb. Mismatch of the gain was not run.
+
+Datasheet
+---------
+
+The datasheet of the signed-off macro was read against the README's wake-up table:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, and result
+   * - T1
+     - Rows judged at typical alone printed one figure as minimum and maximum: active power
+       0.3375 mW, while fast_hot draws 0.482 mW.
+     - low
+     - One figure prints once, beside "typical only", and the other corners' power follows with
+       no limit.
+     - tests/test_datasheet.py passes.

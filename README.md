@@ -33,7 +33,8 @@ simulates its extracted netlist (Magic, capacitance only), and the other cells (
 strongarm) come from their schematics. signoff labels its rows "on the schematic" because those
 cells are not drawn. The SNDR row is from the model fed by block runs on the same netlists, and
 the sequencer's rows come from Icarus and the flow. signoff writes the same table to
-build/signoff/gotfir/spec/table.md, and `make datasheet` writes doc/datasheet.md from it.
+build/signoff/gotfir/spec/table.md, and `make datasheet` writes doc/datasheet.md from the run. The
+committed datasheet is from the same command on commit 508ae70, whose figures equal these.
 
 | Row of the specification | Limit | Worst figure | Where | Bench |
 |---|---|---|---|---|

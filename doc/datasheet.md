@@ -4,7 +4,7 @@
 
 gotfir is a hard macro on IHP SG13G2: a first-order, single-bit, fully differential continuous-time delta-sigma modulator that converts a 10 kHz band to a 10 MHz bitstream. Its feedback DAC is an 8-tap FIR filter on a flip-flop chain, so a timing error of a clock edge integrates a small step instead of a full-scale one, and a compensation tap set restores the first-order noise transfer function. A power-down pin stops the clock and every bias, and a wake-up sequencer raises valid once the loop has settled.
 
-Every figure below is from `signoff run signoff/gotfir.toml` on commit 5ee3ecb, which ended in SIGNOFF PASS, at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Transistor figures hold tap_array, int_cap and ota from their extracted layouts (capacitance only) and every other cell from its schematic. The SNDR rows come from the real-number model, fed by block runs on the same netlists at the same corner.
+Every figure below is from `signoff run signoff/gotfir.toml` on commit 508ae70, which ended in SIGNOFF PASS, at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Transistor figures hold tap_array, int_cap and ota from their extracted layouts (capacitance only) and every other cell from its schematic. The SNDR rows come from the real-number model, fed by block runs on the same netlists at the same corner.
 
 ## Block diagram
 
@@ -33,7 +33,7 @@ Every figure below is from `signoff run signoff/gotfir.toml` on commit 5ee3ecb, 
 
 ## Specification
 
-Minimum and maximum are over the three corners and, where a row holds 50 mismatch samples, over every sample. Typical is the typical corner, its worst sample where there are samples. The margin is that of the worst figure.
+Where a row is judged at the three corners, minimum and maximum are over them and, where it holds 50 mismatch samples, over every sample. Typical is the typical corner, its worst sample where there are samples. The margin is that of the worst figure. The rows of active power over the 256 cycles after data-valid and of input recovered from 256 cycles after data-valid at -0.25 FS are judged at typical alone, so each shows its figure under Typical and "typical only" under Minimum and Maximum. The row of differential loop unity-gain bandwidth in the integrator, worst of 50 mismatch samples, is judged at slow_cold alone, and its minimum and maximum are over those samples. Rows of benches that simulate no corner of the specification (RTL and gates in Icarus, routed sequencer) show their one figure under Typical and "one run" under Minimum and Maximum.
 
 | Row | Limit | Minimum | Typical | Maximum | Margin | Unit | From |
 |---|---|---|---|---|---|---|---|
@@ -42,21 +42,22 @@ Minimum and maximum are over the three corners and, where a row holds 50 mismatc
 | data-valid after power-down release, bias start-up included, DC input +0.5 FS (transistors) | at most 5 | 2.896 | 2.896 | 2.896 | 2.104 | us | extracted tap_array, int_cap and ota, other cells schematic |
 | input recovered from the 256 cycles after data-valid, error magnitude (transistors, extracted tap array) | at most 1 | 0.1057 | 0.1685 | 0.2357 | 0.7643 | % FS | extracted tap_array, int_cap and ota, other cells schematic |
 | recovered input, model against transistors, magnitude of the difference | at most 1 | 0.004275 | 0.01338 | 0.04555 | 0.9545 | % FS | extracted tap_array, int_cap and ota, other cells schematic |
-| active power over the 256 cycles after data-valid, all supplies and the reference rail (transistors) | at most 1.6 | 0.3375 | 0.3375 | 0.3375 | 1.263 | mW | extracted tap_array, int_cap and ota, other cells schematic |
-| input recovered from 256 cycles after data-valid at -0.25 FS, error magnitude (transistors) | at most 1 | 0.08817 | 0.08817 | 0.08817 | 0.9118 | % FS | extracted tap_array, int_cap and ota, other cells schematic |
+| active power over the 256 cycles after data-valid, all supplies and the reference rail (transistors) | at most 1.6 | typical only | 0.3375 | typical only | 1.263 | mW | extracted tap_array, int_cap and ota, other cells schematic |
+| active power over the 256 cycles after data-valid, the same wakeup runs at the other corners: 0.2164 mW at slow_cold and 0.4818 mW at fast_hot, no limit | none | | | | | mW | extracted tap_array, int_cap and ota, other cells schematic |
+| input recovered from 256 cycles after data-valid at -0.25 FS, error magnitude (transistors) | at most 1 | typical only | 0.08817 | typical only | 0.9118 | % FS | extracted tap_array, int_cap and ota, other cells schematic |
 | differential loop phase margin in the integrator (transistors) | at least 60 | 65.35 | 69.8 | 72.8 | 5.352 | deg | extracted tap_array, int_cap and ota, other cells schematic |
 | differential loop unity-gain bandwidth in the integrator (transistors) | at least 30 | 38.48 | 46.34 | 53.17 | 8.484 | MHz | extracted tap_array, int_cap and ota, other cells schematic |
 | common-mode feedback loop phase margin in the integrator (transistors) | at least 60 | 67.5 | 70.45 | 71.32 | 7.503 | deg | extracted tap_array, int_cap and ota, other cells schematic |
 | closed-integrator supply rejection at 10 kHz, input-referred, DAC held, worst of 50 mismatch samples (transistors) | at least 50 | 65.25 | 73.17 | 96.86 | 15.25 | dB | extracted tap_array, int_cap and ota, other cells schematic |
 | reference current within 5% of final after power-down release and after a supply ramp, the later of the two (transistors) | at most 1.5 | 0.4606 | 0.4606 | 0.5142 | 0.9858 | us | extracted tap_array, int_cap and ota, other cells schematic |
 | power-down current at 85 C, clock running, all supplies and the reference rail (transistors) | at most 2 | 0.07344 | 0.204 | 0.9251 | 1.075 | uA | extracted tap_array, int_cap and ota, other cells schematic |
-| failed checks of the self-checking bench around the model and of the reset test | at most 0 | 0 | 0 | 0 | 0 |  | RTL and gates in Icarus |
-| outputs unknown after reset in the Icarus reset test | at most 0 | 0 | 0 | 0 | 0 |  | RTL and gates in Icarus |
-| worst setup slack of the routed sequencer at slow and fast corners, 5% derate | at least 0 | 88.66 | 88.66 | 88.66 | 88.66 | ns | routed sequencer |
-| worst hold slack of the routed sequencer at slow and fast corners, 5% derate | at least 0 | 0.1234 | 0.1234 | 0.1234 | 0.1234 | ns | routed sequencer |
-| detailed-routing violations of the sequencer | at most 0 | 0 | 0 | 0 | 0 |  | routed sequencer |
+| failed checks of the self-checking bench around the model and of the reset test | at most 0 | one run | 0 | one run | 0 |  | RTL and gates in Icarus |
+| outputs unknown after reset in the Icarus reset test | at most 0 | one run | 0 | one run | 0 |  | RTL and gates in Icarus |
+| worst setup slack of the routed sequencer at slow and fast corners, 5% derate | at least 0 | one run | 88.66 | one run | 88.66 | ns | routed sequencer |
+| worst hold slack of the routed sequencer at slow and fast corners, 5% derate | at least 0 | one run | 0.1234 | one run | 0.1234 | ns | routed sequencer |
+| detailed-routing violations of the sequencer | at most 0 | one run | 0 | one run | 0 |  | routed sequencer |
 | decisions lost between the StrongARM, the NOR latch and the first chain flip-flop, +-1 mV alternating (transistors) | at most 0 | 0 | 0 | 0 | 0 |  | extracted tap_array, int_cap and ota, other cells schematic |
-| differential loop unity-gain bandwidth in the integrator, worst of 50 mismatch samples (transistors) | at least 30 | 36.53 | not run | 42.26 | 6.526 | MHz | extracted tap_array, int_cap and ota, other cells schematic |
+| differential loop unity-gain bandwidth in the integrator, worst of 50 mismatch samples (transistors) | at least 30 | 36.53 at slow_cold | not run | 42.26 at slow_cold | 6.526 | MHz | extracted tap_array, int_cap and ota, other cells schematic |
 | worst tap weight against its design value, DC conductance against Rin, worst of 50 mismatch samples (extracted tap array) | at most 0.5 | 0.05142 | 0.157 | 0.1691 | 0.3309 | % | extracted array |
 | sum of the realized tap weights against unity, worst of 50 mismatch samples (extracted tap array) | at most 0.2 | 0.001804 | 0.1169 | 0.137 | 0.06297 | % | extracted array |
 | circuit noise from 229 Hz (the lowest bin that the SNDR counts) to 10 kHz, differential, referred to the source behind 50 ohm, estimated by .noise of the held integrator at its centre because the devices are silent in transient (schematic, extracted tap array). The limit is taken from the model without circuit noise at its worst corner: 70.5 dB below a 0.282 V rms tone at slow_cold is 84 uV rms, and a quarter of that power, 42 uV rms, costs 1 dB of SNDR, rounded down to 40 | at most 40 | 10.3 | 11.51 | 12.26 | 27.74 | uV | extracted tap_array, int_cap and ota, other cells schematic, .noise estimate |
@@ -107,16 +108,16 @@ Wall minutes of each bench's single-threaded runs, first file to last, which bou
 
 | Bench | Runs | Minutes in all | Longest run, minutes |
 |---|---|---|---|
-| wakeup | 3 | 39.9 | 13.5 |
+| wakeup | 3 | 48.7 | 16.5 |
+| ota_loop | 53 | 17.4 | 0.5 |
 | psrr | 150 | 14.9 | 0.2 |
-| ota_loop | 53 | 14.5 | 0.5 |
-| typical | 1 | 13.0 | 13.0 |
-| powerdown | 3 | 8.3 | 3.0 |
-| model | 3 | 6.2 | 2.2 |
-| bias_start | 3 | 3.9 | 1.4 |
-| quantizer | 3 | 2.2 | 0.8 |
-| tap_weights | 150 | 1.3 | 0.0 |
-| sequencer_flow | 1 | 1.0 | 1.0 |
-| noise | 3 | 0.3 | 0.1 |
-| cm_loop | 3 | 0.3 | 0.1 |
+| typical | 1 | 14.2 | 14.2 |
+| powerdown | 3 | 8.1 | 2.9 |
+| model | 3 | 7.8 | 2.6 |
+| bias_start | 3 | 3.8 | 1.3 |
+| quantizer | 3 | 2.4 | 0.8 |
+| tap_weights | 150 | 2.0 | 0.0 |
+| sequencer_flow | 1 | 0.8 | 0.8 |
+| noise | 3 | 0.5 | 0.2 |
+| cm_loop | 3 | 0.4 | 0.2 |
 | sequencer | 1 | 0.0 | 0.0 |
