@@ -126,20 +126,32 @@ def unjudged(run, specs):
     return found
 
 
+def judged(spec, values, cornerless):
+    """How a row was judged: one run without a corner, one figure at one corner, samples at one corner, or
+    over the corners; and that one corner, where there is one."""
+    corners = list(dict.fromkeys(corner for corner, _, _ in values))
+    if len(values) == 1 and bench_of(spec) in cornerless:
+        return "run", None
+    if len(values) == 1:
+        return "figure", corners[0]
+    if len(corners) == 1:
+        return "samples", corners[0]
+    return "corners", None
+
+
 def columns(spec, values, cornerless):
     """Minimum, typical and maximum cells. A single figure is printed once, never as a minimum or maximum."""
     numbers = [value for _, value, _ in values]
-    corners = list(dict.fromkeys(corner for corner, _, _ in values))
     typical = [value for corner, value, _ in values if corner == "typical"]
     middle = f"{max(typical) if 'max' in spec else min(typical):.4g}" if typical else "not run"
-    if len(numbers) == 1:
-        if cornerless:
-            return "one run", f"{numbers[0]:.4g}", "one run"
-        if corners == ["typical"]:
-            return "typical only", middle, "typical only"
-        return f"{corners[0]} only", f"{numbers[0]:.4g} at {corners[0]}", f"{corners[0]} only"
-    if len(corners) == 1 and corners != ["typical"]:
-        return f"{min(numbers):.4g} at {corners[0]}", middle, f"{max(numbers):.4g} at {corners[0]}"
+    kind, corner = judged(spec, values, cornerless)
+    if kind == "run":
+        return "one run", f"{numbers[0]:.4g}", "one run"
+    if kind == "figure":
+        shown = middle if corner == "typical" else f"{numbers[0]:.4g} at {corner}"
+        return f"{corner} only", shown, f"{corner} only"
+    if kind == "samples":
+        return f"{min(numbers):.4g} at {corner}", middle, f"{max(numbers):.4g} at {corner}"
     return f"{min(numbers):.4g}", middle, f"{max(numbers):.4g}"
 
 
@@ -159,7 +171,7 @@ def spec_table(specs, table, drawn, cornerless=(), others=None):
         numbers = [value for _, value, _ in values]
         worst = min(numbers) if "min" in spec else max(numbers)
         source = SOURCES.get(spec["name"], "{netlists}").format(netlists=netlists(drawn))
-        least, middle, greatest = columns(spec, values, bench_of(spec) in cornerless)
+        least, middle, greatest = columns(spec, values, cornerless)
         lines.append(f"| {spec['about']} | {limit} | {least} | {middle} | {greatest} | {margin(spec, worst):.4g} | "
                      f"{unit} | {source} |")
         if spec["name"] in others:
@@ -176,14 +188,14 @@ def alone(specs, table, cornerless):
         values = table.get(spec["name"])
         if not values:
             continue
-        corners = list(dict.fromkeys(corner for corner, _, _ in values))
-        if bench_of(spec) in cornerless and len(values) == 1:
+        kind, corner = judged(spec, values, cornerless)
+        if kind == "run":
             runs.append(SOURCES.get(spec["name"], bench_of(spec)))
-        elif len(values) == 1:
-            by_corner.setdefault(corners[0], []).append(short_name(spec))
-        elif len(corners) == 1:
+        elif kind == "figure":
+            by_corner.setdefault(corner, []).append(short_name(spec))
+        elif kind == "samples":
             sampled.append(f"The row of {short_name(spec)}, worst of {len(values)} mismatch samples, is judged at "
-                           f"{corners[0]} alone, and its minimum and maximum are over those samples.")
+                           f"{corner} alone, and its minimum and maximum are over those samples.")
     sentences = []
     for corner, names in by_corner.items():
         listed = in_words([names[0]] + ["of " + name for name in names[1:]])
